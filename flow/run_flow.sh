@@ -1,0 +1,26 @@
+#!/usr/bin/env bash
+set -euo pipefail
+cd "$(dirname "$0")/.."
+
+export FLOW_HOME="${FLOW_HOME:-/opt/orfs/flow}"
+export PDK_ROOT="${PDK_ROOT:-/opt/pdk}"
+export NUM_CORES=2
+
+work="$PWD/build/flow"
+reports="$work/reports/sky130hd/sar_control/base"
+orfs=(make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$PWD/flow/config.mk" WORK_HOME="$work")
+
+# a fresh run, so that no figure comes from an earlier one
+rm -rf "$work"
+mkdir -p "$work"
+
+if ! "${orfs[@]}" > "$work/flow.log" 2>&1; then
+  tail -n 30 "$work/flow.log" >&2
+  echo "run_flow: the flow failed, see $work/flow.log" >&2
+  exit 1
+fi
+
+# the make target hides the tool's status, so a missing slack file is the failure
+"${orfs[@]}" run RUN_SCRIPT="$PWD/flow/report_slack.tcl" RUN_LOG_NAME_STEM=7_slack > "$work/slack.log" 2>&1 || true
+
+python3 tools/flow_report.py --drc "$reports/5_route_drc.rpt" --slack "$reports/corner_slack.txt"

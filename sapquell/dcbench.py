@@ -1,0 +1,101 @@
+"""Figures of the whole-converter DC bench, from the table that its deck writes."""
+
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import measure
+
+BITS = [f"v(dout{bit})" for bit in range(10)]
+
+
+def conversions(table, skip):
+    """Per conversion: sampled differential input, code, hand-over residue and charge from vref."""
+    time = measure.column(table, "time")
+    vdd = float(np.max(measure.column(table, "v(dvalid)")))
+    if vdd < 1.0:
+        raise measure.MeasureError("dvalid never rises")
+    half = vdd / 2
+    words, strobes = measure.codes(time, [measure.column(table, name) for name in BITS], measure.column(table, "v(dvalid)"), half)
+
+    trk = measure.column(table, "v(xdut.trk)")
+    samples = measure.crossings(time, trk, half, rising=False)
+    starts = measure.crossings(time, trk, half, rising=True)
+    clock = measure.crossings(time, measure.column(table, "v(clk)"), half, rising=True)
+    if clock.size < 3:
+        raise measure.MeasureError("the clock has fewer than three rising edges")
+    period = float(np.median(np.diff(clock)))
+    fine = measure.crossings(time, measure.column(table, "v(xdut.meval)"), half, rising=True)
+
+    vin = measure.column(table, "v(inp)") - measure.column(table, "v(inn)")
+    residue = measure.column(table, "v(xdut.vres)") - measure.column(table, "v(vref)")
+    current = measure.column(table, "i(vref_source)")
+
+    pairs = []
+    for word, strobe in zip(words, strobes):
+        before = samples[samples < strobe]
+        if before.size:
+            pairs.append((word, strobe, before[-1]))
+    if len(pairs) <= skip:
+        raise measure.MeasureError(f"only {len(pairs)} complete conversions, {skip} of them warm-up")
+
+    rows = []
+    for word, strobe, sample in pairs[skip:]:
+        first = fine[(fine > sample) & (fine < strobe)]
+        start = starts[starts < sample]
+        stop = starts[starts > strobe]
+        if first.size != 1 or start.size == 0 or stop.size == 0:
+            raise measure.MeasureError(f"the conversion sampled at {sample:.4g} s lacks a fine phase, a start or a following start")
+        rows.append({
+            "code": int(word),
+            "vin": float(measure.value_at(time, vin, sample)[0]),
+            "residue": float(measure.value_at(time, residue, first[0] + period / 2)[0]),
+            "charge": -measure.charge(time, current, start[-1], stop[0]),
+        })
+    return rows
+
+
+def figures(rows):
+    volts = np.array([row["vin"] for row in rows])
+    words = np.array([row["code"] for row in rows])
+    found = measure.static_errors(volts, words)
+    lsb = min(found["lsb_mv"], 2.34)
+    found["max_error_lsb"] *= found["lsb_mv"] / lsb
+    residue, _ = measure.worst_magnitude([row["residue"] for row in rows])
+    charges = np.array([row["charge"] for row in rows])
+    spread, _, _ = measure.spread(charges)
+    found |= {
+        "handover_residue_mv": abs(residue) * 1e3,
+        "vref_charge_pc": float(charges.mean()) * 1e12,
+        "vref_charge_spread_fc": spread * 1e15,
+        "conversions": len(rows),
+    }
+    for index, row in enumerate(rows):
+        found[f"code{index}"] = row["code"]
+        found[f"vin{index}_mv"] = row["vin"] * 1e3
+    return found
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("folder", type=Path)
+    parser.add_argument("--table", default="dc.txt")
+    parser.add_argument("--skip", type=int, default=1, help="warm-up conversions left out")
+    parser.add_argument("--count", type=int, default=8, help="conversions measured after the warm-up")
+    options = parser.parse_args(argv)
+    try:
+        rows = conversions(measure.read_table(options.folder / options.table), options.skip)
+        if len(rows) < options.count:
+            raise measure.MeasureError(f"only {len(rows)} conversions after the warm-up, {options.count} wanted")
+        rows = rows[:options.count]
+        print("\n".join(measure.figure_lines(figures(rows))))
+    except measure.MeasureError as error:
+        print(f"Error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,239 @@
+"""Reservoir bench: the whole converter in test mode over the 16 coarse codes, the trim solved and confirmed."""
+
+import argparse
+import dataclasses
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import measure, tables, trim
+
+ROOT = Path(__file__).resolve().parent.parent
+CLOCK = 1 / 36e6
+LSB_LIMIT = 2.34e-3
+SAVED = "v(clk) v(xdut.trk) v(xdut.vres) v(xdut.topp) v(xdut.topn)"
+BEFORE_EDGE = 0.3e-9
+CODES = list(range(16))
+WINDOW = 12
+WINDOW_MIDDLE = 64 * WINDOW + 32 - 512
+LEAD = 4
+CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+
+@dataclasses.dataclass(frozen=True)
+class Slot:
+    """One conversion of a run: a test-mode code (None for an ordinary conversion), its trim, and whether it runs
+    to the end of c17 or is reset after c8."""
+
+    code: int
+    trim: int
+    full: bool
+    differential: float = 0.0
+
+    @property
+    def cycles(self):
+        return 18 if self.full else 10
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{time:.7g} {level}" for time, level in points) + ")"
+
+
+class Pin:
+    """A bench pin as a PWL with 100 ps edges."""
+
+    def __init__(self, level=0):
+        self.points = [(0.0, level)]
+
+    def set(self, time, level):
+        if level != self.points[-1][1]:
+            self.points += [(time, self.points[-1][1]), (time + 1e-10, level)]
+
+    def text(self):
+        return pwl(self.points)
+
+
+def schedule(slots):
+    """PWL pins for the slots, and the time of each slot's first edge.
+
+    The bench clock rises half a cycle into each of its cycles, and pins move half a cycle away from those edges.
+    start is low across the edge that ends c8, so no test-mode conversion parks, and high again for the next slot.
+    """
+    pins = {name: Pin() for name in ("start", "test_en", *(f"tc{bit}" for bit in range(4)), *(f"trim{bit}" for bit in range(3)))}
+    pins["rst_n"] = Pin()
+    pins["rst_n"].set(2 * CLOCK, "{vdd}")
+    pins["start"].set((LEAD - 0.5) * CLOCK, "{vdd}")
+    inputs = Pin(0.0)
+    begin, starts = LEAD + 0.5, []
+    for slot in slots:
+        if slot.differential != inputs.points[-1][1]:
+            inputs.set((begin - 3) * CLOCK, slot.differential)
+        ahead = (begin - 0.5) * CLOCK
+        pins["test_en"].set(ahead, "{vdd}" if slot.code is not None else 0)
+        for bit in range(4):
+            pins[f"tc{bit}"].set(ahead, "{vdd}" if slot.code is not None and slot.code >> bit & 1 else 0)
+        for bit in range(3):
+            pins[f"trim{bit}"].set(ahead, "{vdd}" if slot.trim >> bit & 1 else 0)
+        starts.append(begin * CLOCK)
+        pins["start"].set((begin + 8.5) * CLOCK, 0)
+        pins["start"].set((begin + 9.5) * CLOCK, "{vdd}")
+        if not slot.full:
+            pins["rst_n"].set((begin + 9.5) * CLOCK, 0)
+            pins["rst_n"].set((begin + 9.8) * CLOCK, "{vdd}")
+        begin += slot.cycles
+    return pins, inputs, starts, begin * CLOCK + CLOCK
+
+
+def deck(run, slots, sources):
+    header, netlist, compiled = sources
+    pins, inputs, _, stop = schedule(slots)
+    cosim = link_cosim(run, Path(compiled))
+    differential = [(time, level) for time, level in inputs.points]
+    positive = pwl([(time, f"{{vcm+{level / 2:.6g}}}") for time, level in differential])
+    negative = pwl([(time, f"{{vcm-{level / 2:.6g}}}") for time, level in differential])
+    lines = [
+        "* reservoir bench",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {CELLS}",
+        f".include {ROOT / 'circuit' / 'sapquell.sp'}",
+        f".include {cosim}",
+        f".param tclk={CLOCK:.8g} vcm=0.6",
+        f".include {ROOT / 'benches' / 'include' / 'fixture.sp'}",
+        *[f"v{name} {name} 0 {pin.text()}" for name, pin in pins.items()],
+        f"vinp inp 0 {positive}",
+        f"vinn inn 0 {negative}",
+        "xdut vinp vinn vref clk rst_n start trim0 trim1 trim2 test_en tc0 tc1 tc2 tc3",
+        "+ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dvalid vres_test vdd vss sapquell",
+        ".save " + SAVED,
+        f".tran 1n {stop:.7g} 0 4n",
+        ".control",
+        "set num_threads=1",
+        "run",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata reservoir.txt " + SAVED,
+        f"shell {ROOT / 'tools' / 'ngspice_cpu.sh'}",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def link_cosim(run, built):
+    """The logic's deck with its compiled model linked into the run folder, because ngspice lowers the case of sim_args."""
+    if not built.is_file():
+        raise measure.MeasureError(f"{built} is not built; run make cosim")
+    link = run / built.name
+    link.unlink(missing_ok=True)
+    link.symlink_to(built.resolve())
+    text = (ROOT / "benches" / "include" / "sar_control_cosim.sp").read_text()
+    text, count = re.subn(r"\$ROOT/build/cosim/sar_control\.vvp", f"./{built.name}", text)
+    if count != 1:
+        raise measure.MeasureError("the logic's deck names its compiled model other than once")
+    path = run / "sar_control_cosim.sp"
+    path.write_text(text)
+    return path
+
+
+def simulate(run, slots, sources):
+    """Run one deck in its own folder; returns the levels of each slot and the CPU seconds that ngspice reports."""
+    run.mkdir(parents=True, exist_ok=True)
+    (run / "run.sp").write_text(deck(run, slots, sources))
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run, capture_output=True, text=True, timeout=3600)
+    (run / "run.log").write_text(done.stdout + done.stderr)
+    seconds = re.findall(r"cpu_seconds\s*=\s*(\S+)", done.stdout)
+    if done.returncode != 0 or re.search(r"(?m)^\s*(Error|ERROR)\b|simulation\(s\) aborted|Timestep too small", done.stdout + done.stderr):
+        raise measure.MeasureError(f"ngspice failed in {run}; see run.log")
+    return levels(measure.read_table(run / "reservoir.txt"), slots), float(seconds[-1]) if seconds else 0.0
+
+
+def levels(table, slots):
+    """V(vres) just before the edges that end c8 and c17, and the top-plate difference before the first, per slot."""
+    time = measure.column(table, "time")
+    vdd = float(np.max(measure.column(table, "v(clk)")))
+    edges = measure.crossings(time, measure.column(table, "v(clk)"), vdd / 2, rising=True)
+    samples = measure.crossings(time, measure.column(table, "v(xdut.trk)"), vdd / 2, rising=False)
+    if samples.size != len(slots):
+        raise measure.MeasureError(f"{samples.size} conversions sampled, {len(slots)} scheduled")
+    vres = measure.column(table, "v(xdut.vres)")
+    top = measure.column(table, "v(xdut.topp)") - measure.column(table, "v(xdut.topn)")
+    rows = []
+    for slot, sample in zip(slots, samples):
+        c4 = int(np.searchsorted(edges, sample)) - 1
+        if c4 < 0 or c4 + 14 >= edges.size:
+            raise measure.MeasureError(f"the conversion sampled at {sample:.4g} s has no edges around it")
+        end_c8 = edges[c4 + 5] - BEFORE_EDGE
+        row = {"c8": float(measure.value_at(time, vres, end_c8)[0]), "top": float(measure.value_at(time, top, end_c8)[0])}
+        if slot.full:
+            row["c17"] = float(measure.value_at(time, vres, edges[c4 + 14] - BEFORE_EDGE)[0])
+        rows.append(row)
+    return rows
+
+
+def converter_lsb(rows, reference):
+    """Input-referred LSB from the MSB step at the top plates: each coarse code moves them by 64 C_u V_ref1 / C_T."""
+    _, slope = measure.line_fit(np.arange(len(rows)), [row["top"] for row in rows])
+    held = float(np.mean([row["c8"] for row in rows]))
+    share = -slope / (64 * held)
+    if not 0 < share < 1 / 64:
+        raise measure.MeasureError(f"the top plates move {slope * 1e3:.3g} mV a code, which no array gives")
+    return reference * share / (1 - 64 * share)
+
+
+def search(folder, sources, table, reference):
+    """Every code at the middle trim to the end of c17, with one ordinary conversion and the two outer codes at
+    trim 0; the trim solved from them, and confirmed over every code to c8 where it is not the middle one."""
+    nominal = trim.NOMINAL_TRIM
+    slots = [Slot(code, nominal, True) for code in CODES]
+    guess = 2.4e-3 * reference / 1.2
+    slots += [Slot(None, nominal, True, WINDOW_MIDDLE * guess), Slot(0, 0, False), Slot(15, 0, False)]
+    found, cpu = simulate(folder / "middle", slots, sources)
+    middle = found[:16]
+    outer = {0: found[17]["c8"], 15: found[18]["c8"]}
+    low = [outer[code] if code in outer else np.nan for code in CODES]
+    best, predicted = trim.solve(table, (nominal, [row["c8"] for row in middle]), (0, low))
+    confirmed = [row["c8"] for row in middle]
+    if best != nominal:
+        rows, seconds = simulate(folder / f"trim{best}", [Slot(code, best, False) for code in CODES], sources)
+        confirmed = [row["c8"] for row in rows]
+        cpu += seconds
+    own = converter_lsb(middle, reference)
+    lsb = min(LSB_LIMIT, own)
+    untrimmed, _, _ = measure.spread([row["c8"] for row in middle])
+    at_c8, _, _ = measure.spread(confirmed)
+    at_c17, _, _ = measure.spread([row["c17"] for row in middle])
+    return {
+        "spread_lsb": max(at_c8, at_c17) / lsb,
+        "spread_c8_lsb": at_c8 / lsb,
+        "spread_c17_lsb": at_c17 / lsb,
+        "spread_untrimmed_lsb": untrimmed / lsb,
+        "predicted_spread_lsb": predicted[best] / lsb,
+        "trim": best,
+        "lsb_mv": lsb * 1e3,
+        "converter_lsb_mv": own * 1e3,
+        "normal_vs_test_lsb": abs(found[16]["c8"] - middle[WINDOW]["c8"]) / lsb,
+        "cpu_seconds": cpu,
+    }, {"middle": middle, "outer": outer, "confirmed": confirmed}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--folder", type=Path, default=Path(os.environ.get("SIGNOFF_DIR", ".")))
+    options = parser.parse_args(argv)
+    try:
+        sources = (os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], ROOT / "build" / "cosim" / "sar_control.vvp")
+        figures, _ = search(options.folder.resolve(), sources, tables.caux(), float(os.environ.get("SIGNOFF_VREF", "1.2")))
+        print("\n".join(measure.figure_lines(figures)))
+    except (measure.MeasureError, KeyError) as error:
+        print(f"Error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
