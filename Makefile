@@ -42,3 +42,37 @@ logic-test: $(RTL) tb/sar_control_tb.sv tb/sar_control_reset_tb.sv tb/tables/cau
 	grep -qx "failures = 0" build/logic/sar_control_tb.log
 	grep -qx "failures = 0" build/logic/sar_control_tables_tb.log
 	grep -qx "unknown_outputs = 0" build/logic/sar_control_reset_tb.log
+
+# place and route of the logic at the slow and fast corners
+.PHONY: flow
+flow:
+	flow/run_flow.sh
+
+# C_aux table and C_reset decoder from a test-mode run at tt (rewrites rtl/*_table.svh)
+.PHONY: tables
+tables:
+	python3 tools/fill_table.py
+
+# a ramp converted at tt, with its plot
+.PHONY: demo deps
+demo: deps cosim
+	python3 -m sapquell.demo
+
+deps:
+	python3 -m pip install -q -r requirements.txt
+
+# sign-off of every configuration, unit tests, and the CPU of each bench run
+.PHONY: test signoff pytest
+test: deps build pytest signoff
+
+pytest:
+	python3 -m pytest -q tests
+
+signoff: build
+	status=0; \
+	for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
+	  name=$$(basename $$config .toml); \
+	  signoff run $$config || status=1; \
+	  python3 tools/cpu_report.py build/signoff/$$name || status=1; \
+	done; \
+	exit $$status

@@ -4,11 +4,15 @@ sapquell power bench with synthesised logic
 .include circuit/sapquell.sp
 .include build/synth/sar_control.sp
 
+* select KLU, because this ngspice build defaults to Sparse 1.3, which takes about
+* 2.5 times the CPU time on the gate-level logic
+.option klu
+
 .param vdd=1.8 vref=1.2 vcm=0.6
 .param tclk={1/36e6}
 
-* conversions start on clk rising at 2.5 tclk, then every 18 cycles
-.param tfirst={2.5*tclk} tconv={18*tclk}
+* the reset synchroniser delays the first conversion to the clk edge at 3.5 tclk
+.param tfirst={3.5*tclk} tconv={18*tclk}
 
 .include benches/include/fixture.sp
 
@@ -41,7 +45,7 @@ xdut vinp vinn vref clk rst_n start trim0 trim1 trim2 test_en tc0 tc1 tc2 tc3
 
 * stop just after the sixth conversion starts, so that its start edge closes the window
 .save v(clk) v(xdut.trk) v(dvalid) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(inp) v(inn) v(vdd) i(vdd) v(vref_far) i(vref_source)
-.tran 1n {tfirst+5*tconv+1.5*tclk} 0 4n
+.tran 1n {tfirst+5*tconv+tclk/2} 0 4n
 .control
 run
 set wr_singlescale

@@ -7,12 +7,12 @@ xinv1 hi vss vss vdd vdd hib sky130_fd_sc_hd__inv_1
 xinv2 hib vss vss vdd vdd hibb sky130_fd_sc_hd__inv_1
 
 * direct half
-xmdp direct hib rail vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 32 cu half settles in 0.3 ns at 1.17 v
-xmdn direct hib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, 1 kohm
+xmdp direct hib rail vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ about 0.5 kohm, as the nfet, so both sides kick alike
+xmdn direct hib vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ 0.5 kohm for a 32 cu half
 
 * mirror half
-xmmp mirror hibb rail vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as direct
-xmmn mirror hibb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as direct
+xmmp mirror hibb rail vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ as direct
+xmmn mirror hibb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as direct
 .ends coarse_cell
 
 * as coarse_cell, but the direct half follows vin while ftg is high; ftgb is its inverse and fgb is high from
@@ -23,14 +23,14 @@ xinv2 hib vss vss vdd vdd hibb sky130_fd_sc_hd__inv_1
 xnor hi fgb vss vss vdd vdd gz sky130_fd_sc_hd__nor2_1
 
 * direct half with follow switch
-xmdp direct hib rail vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as coarse_cell
-xmdn direct gz vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as coarse_cell
+xmdp direct hib rail vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ as coarse_cell
+xmdn direct gz vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as coarse_cell
 xmfn direct ftg vin vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ input 0 to 1.2 v, with the pfet
 xmfp direct ftgb vin vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ upper part of the input range
 
 * mirror half
-xmmp mirror hibb rail vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as coarse_cell
-xmmn mirror hibb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as coarse_cell
+xmmp mirror hibb rail vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ as coarse_cell
+xmmn mirror hibb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as coarse_cell
 .ends coarse_cell_follow
 
 .subckt cdac_coarse ctopp ctopn vinp vinn vres trk cup0 cup1 cup2 cdn0 cdn1 cdn2 vdd vss

@@ -7,11 +7,11 @@ xinv1 hi vss vss vdd vdd hib sky130_fd_sc_hd__inv_1
 xinv2 hib vss vss vdd vdd hibb sky130_fd_sc_hd__inv_1
 
 * direct half
-xmdp direct hib rail vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 16 cu half settles in 0.3 ns at 1.17 v
-xmdn direct hib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, 1 kohm
+xmdp direct hib rail vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ about 0.9 kohm, as the nfet, so both sides kick alike
+xmdn direct hib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, about 0.9 kohm
 
 * mirror half
-xmmp mirror hibb rail vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as direct
+xmmp mirror hibb rail vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ as direct
 xmmn mirror hibb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as direct
 .ends cdac_cell
 
@@ -23,13 +23,13 @@ xinv2 hib vss vss vdd vdd hibb sky130_fd_sc_hd__inv_1
 xnor hi fgb vss vss vdd vdd gz sky130_fd_sc_hd__nor2_1
 
 * direct half with follow switch
-xmdp direct hib rail vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as cdac_cell
+xmdp direct hib rail vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ as cdac_cell
 xmdn direct gz vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as cdac_cell
 xmfn direct ftg vin vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ input 0 to 1.2 v, with the pfet
 xmfp direct ftgb vin vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ upper part of the input range
 
 * mirror half
-xmmp mirror hibb rail vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as cdac_cell
+xmmp mirror hibb rail vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ as cdac_cell
 xmmn mirror hibb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as cdac_cell
 .ends cdac_cell_follow
 

@@ -22,3 +22,53 @@ beyond the CI budget of 240 CPU-minutes. Each switch pair is now an inverter fro
 1.17 V) behind two kit inverters. With the pfet body on vdd, the pfet conducts only for gate voltages below
 about 0.42 V and the nfet only above about 0.45 V at tt, so the pair breaks before it makes without a core. The
 same 40 cycles then took 43 s.
+
+Wrong fine decisions from comparator kickback
+---------------------------------------------
+
+In the first whole-converter run (dc bench, tt), 2.2 LSB of error remained after the fit, and a run that saved the
+top plates showed fine decisions of 1 for residues down to -11 mV. At the start of each evaluation the main
+comparator kicked topp by about 50 mV and topn by about 25 mV, a 24 mV differential transient during the
+decision. The bottom plates of halves on vres or vref hung on 1 um pfet switches (about 4 kohm) and those on
+ground on 0.42 um nfet switches (about 0.9 kohm), so for the kick the top plate with more halves up looked
+smaller. The pfet switches are now 5 um in the main array and 8 um in the coarse array (the coarse nfets 0.84 um),
+which makes both switches of a pair about 0.9 kohm (0.5 kohm in the coarse array). The kick difference fell to
+1 to 3 mV, no fine decision was wrong in the runs that were checked, and the dc error at tt fell to 1.57 LSB.
+
+MSB steps bent by the comparator's input capacitance
+----------------------------------------------------
+
+The 1.57 LSB left at tt has an S-shaped pattern over the input. Sampler, main array and comparator were run
+alone for the eight dc inputs with the coarse code forced (tt). The sampled values lie within 0.6 mV of a line,
+and the MSB step (sampled value minus the residue at c10) lies within 0.02 mV of a line without the comparator
+but within 4.8 mV with it, because the gate capacitance of the 52 um input pair changes by tens of femtofarads
+while the top plates move from the sampled input to the common mode. Series switches that joined the pair to the
+top plates only during the fine search were tried and made the error worse (4.6 LSB), because the isolated gates
+kept a charge that depends on the previous decisions, and they were taken out. This is still open: a smaller
+pair with a preamplifier, or an input stage with a flat capacitance over 0 to 1.2 V, is the next step.
+
+Reservoir switch injection and leakage
+--------------------------------------
+
+The 400 um vref switch left up to 10.9 mV on vres when it opened at c4 (ff_hot). A dummy pfet of 65% of its
+width, turned on one gate delay after the switch turns off, brings the step within 0.7 mV at every corner. Park
+droop at ff_hot was 0.65 mV with isolated-finger junction estimates and 0.04 mV with folded shared-strip ones,
+which the layout must confirm. A single ground switch leaked about 7 pA per joined bank bit at ff_hot, so it is
+two stacked devices. With its body on vss the test follower had a gain of 0.83, a 6.8 mV error on a 40 mV drop,
+so its body is tied to its source in a deep n-well.
+
+Comparator speed and offset at the corners
+------------------------------------------
+
+A 20/0.7 um pair did not decide within the half cycle at ss_cold with a 0.65 V input common mode, because the
+pfet threshold of about 0.95 V left it in weak inversion. The same area at L 0.3 um is faster. Low-threshold
+cross-coupled pfets raised the offset to 8 mV sigma and an L 0.2 um pair raised it from about 2.2 to 3.0 to
+3.9 mV, so both were dropped. The main offset is still 2.8 mV sigma at tt and 3.8 mV at ff_hot against 2.5 mV.
+
+Gate-level logic too slow to expand
+-----------------------------------
+
+The first gate-level run of the synthesised logic spent over 15 minutes and 5 GB expanding the kit's model
+cards for each transistor. ngspice needs ``set ngbehavior=hsa`` and ``set ng_nomodcheck``, which the sign-off
+tool's start-up file already sets. Computing C_aux with arithmetic cost 765 cells; a constant table over the
+coarse code and the trim brought the logic to 632 cells.

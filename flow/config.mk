@@ -29,6 +29,5 @@ export HOLD_SLACK_MARGIN = 0.1
 # because a conb_1 that abuts some cells breaks npc.2 in the GDS.
 TIE_PADDING = $(PROJECT_ROOT)/flow/tie_padding.tcl
 export PRE_DETAIL_PLACE_TCL = $(TIE_PADDING)
-export PRE_REPAIR_TIMING_POST_PLACE_TCL = $(TIE_PADDING)
 export PRE_CTS_TCL = $(TIE_PADDING)
 export PRE_GLOBAL_ROUTE_TCL = $(TIE_PADDING)

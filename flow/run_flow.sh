@@ -14,13 +14,18 @@ orfs=(make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$PWD/flow/config.mk" WORK_HOM
 rm -rf "$work"
 mkdir -p "$work"
 
+# stock flow
 if ! "${orfs[@]}" > "$work/flow.log" 2>&1; then
   tail -n 30 "$work/flow.log" >&2
   echo "run_flow: the flow failed, see $work/flow.log" >&2
   exit 1
 fi
 
-# the make target hides the tool's status, so a missing slack file is the failure
-"${orfs[@]}" run RUN_SCRIPT="$PWD/flow/report_slack.tcl" RUN_LOG_NAME_STEM=7_slack > "$work/slack.log" 2>&1 || true
+# worst slack at each corner
+if ! "${orfs[@]}" run RUN_SCRIPT="$PWD/flow/report_slack.tcl" RUN_LOG_NAME_STEM=7_slack > "$work/slack.log" 2>&1; then
+  tail -n 20 "$work/slack.log" >&2
+  echo "run_flow: the slack report failed, see $work/slack.log" >&2
+  exit 1
+fi
 
 python3 tools/flow_report.py --drc "$reports/5_route_drc.rpt" --slack "$reports/corner_slack.txt"

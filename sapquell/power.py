@@ -10,6 +10,7 @@ from . import measure
 
 BITS = [f"v(dout{bit})" for bit in range(10)]
 SOURCES = {"vdd": ("v(vdd)", "i(vdd)"), "vref": ("v(vref_far)", "i(vref_source)")}
+CYCLES = 18
 NOMINAL_LSB = 2.4e-3
 TOLERANCE = 30
 
@@ -33,6 +34,9 @@ def edges(table, skip, count):
         raise measure.MeasureError(f"only {samples.size} conversions sampled, {skip + count} wanted")
     starts = measure.crossings(time, trk, half, rising=True)
     starts = starts[starts > samples[0]]
+    spacing = np.diff(starts) / period
+    if np.any(np.abs(spacing - CYCLES) > 0.5):
+        raise measure.MeasureError(f"conversions start {np.max(spacing):.1f} clock cycles apart, not {CYCLES}")
     if skip < 1 or starts.size < skip + count:
         raise measure.MeasureError("the window needs a warm-up conversion and a start after the last one")
 
@@ -47,11 +51,8 @@ def edges(table, skip, count):
 
 def conversions(table, skip, count):
     """Window, sampled differential input and code of every measured conversion."""
-    starts, samples, period = edges(table, skip, count)
+    starts, samples, _ = edges(table, skip, count)
     first, last = starts[0], starts[-1]
-    cycles = (last - first) / period
-    if abs(cycles - 18 * count) > 0.5:
-        raise measure.MeasureError(f"the window spans {cycles:.2f} clock cycles, not {18 * count}")
 
     time = measure.column(table, "time")
     strobe = measure.column(table, "v(dvalid)")

@@ -10,20 +10,20 @@ LEAD = 2
 DELAY = 0.1
 
 
-def table(path, codes, volts, charges, conversions=6):
-    """Back-to-back conversions from cycle LEAD on, with logic outputs DELAY cycles after the clock.
+def table(path, codes, volts, charges, conversions=6, length=18):
+    """Back-to-back conversions of length cycles from cycle LEAD on, with logic outputs DELAY cycles after the clock.
 
     vdd draws 50 uA from the first measured conversion to the start of the sixth and 1 mA elsewhere.
     """
-    time = np.arange((LEAD + 18 * conversions) * STEPS + 1) * PERIOD / STEPS
+    time = np.arange((LEAD + length * conversions) * STEPS + 1) * PERIOD / STEPS
     cycle = np.round(time / PERIOD, 9)
     phase = cycle % 1
     clock = np.where(phase < 0.5, VDD, 0.0)
     clock[(phase == 0) | (phase == 0.5)] = VDD / 2
 
     late = cycle - DELAY - LEAD
-    index = np.clip(np.floor(late / 18).astype(int), -1, conversions - 1)
-    within = np.where(late >= 0, np.floor(late) % 18, -1)
+    index = np.clip(np.floor(late / length).astype(int), -1, conversions - 1)
+    within = np.where(late >= 0, np.floor(late) % length, -1)
 
     def each(values, fill):
         return np.array([values[i] if 0 <= i < len(values) else fill for i in index])
@@ -32,7 +32,7 @@ def table(path, codes, volts, charges, conversions=6):
         "time": time,
         "v(clk)": clock,
         "v(xdut.trk)": np.where(within < 4, VDD, 0.0),
-        "v(dvalid)": np.where((within == 17) & (index < len(codes)), VDD, 0.0),
+        "v(dvalid)": np.where((within == length - 1) & (index < len(codes)), VDD, 0.0),
     }
     word = each(codes, 0)
     for bit in range(10):
@@ -80,6 +80,12 @@ def test_implausible_code_prints_no_power(tmp_path, capsys):
     captured = capsys.readouterr()
     assert captured.out == ""
     assert "code 668" in captured.err
+
+
+def test_slow_conversions_fail(tmp_path):
+    path = table(tmp_path / "power.txt", CODES, VOLTS, CHARGES, length=22)
+    with pytest.raises(measure.MeasureError, match="22.0 clock cycles apart"):
+        power.figures(measure.read_table(path))
 
 
 def test_run_cut_short_fails(tmp_path):

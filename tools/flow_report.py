@@ -1,5 +1,3 @@
-"""Figures of a finished place-and-route run: routing violations and worst slack."""
-
 import argparse
 import math
 import re
@@ -74,7 +72,7 @@ def read_text(path):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="routing violations and worst slack of a finished flow run")
     parser.add_argument("--drc", required=True, help="detailed routing report (5_route_drc.rpt)")
     parser.add_argument("--slack", required=True, help="lines of corner, check and worst slack in ns")
     parser.add_argument("--corners", nargs="+", default=list(CORNERS), help="corners that must be reported")

@@ -1,0 +1,77 @@
+sapquell datasheet
+==================
+
+sapquell is a 10-bit, 2 MS/s fully differential SAR ADC for the column readout of an image sensor on SKY130 at
+1.8 V. All columns share one 1.2 V reference, so the converter draws the large charge of its MSB segment and
+its coarse array from a local 32 pF reservoir, and an auxiliary capacitor chosen by the coarse code makes that
+charge the same for every code (capacitive reference stabilization). Only the six fine bits switch between the
+reference and ground.
+
+Operation
+---------
+
+A conversion takes 18 cycles of a 36 MHz clock. The top plates track the input for four cycles through
+bootstrapped switches. A 4-bit split-capacitor coarse SAR with its own comparator then finds the coarse code
+B1 in four cycles, switching its array from the isolated reservoir. In cycle 8 the fifteen MSB units of the main
+array switch by B1 and the C_aux bank joins the reservoir with table(B1) scaled by the trim. In cycle 9 the
+reservoir returns to the reference, and cycles 10 to 16 hold the seven decisions of the fine search, whose
+weights 16, 16, 8, 4, 2 and 1 LSB give ±16 LSB of redundancy around the coarse window. In cycle 17 C_aux leaves,
+the arrays return to their track state, C_reset(B1) joins the isolated reservoir and the code is registered:
+D = 64 B1 + 32 + 16 d0 + 16 d1 + 8 d2 + 4 d3 + 2 d4 + d5 + (d6 - 1)/2, clipped to 0 to 1023, with d = ±1.
+
+Four MSB halves a side follow their own input during track and are grounded after the top-plate switch opens,
+so full scale is vref 512 C_u / (C_T - 64 C_u), about ±1.24 V at tt with 1 LSB of 2.43 mV.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - vdd, vss
+     - supply
+     - 1.7 to 1.9 V
+   * - vref
+     - input
+     - shared 1.2 V reference
+   * - vinp, vinn
+     - input
+     - differential input, common mode 0.6 V, each side 0 to 1.2 V
+   * - clk
+     - input
+     - 36 MHz conversion clock
+   * - rst_n
+     - input
+     - asynchronous reset, active low; conversions start from the third rising edge after release
+   * - start
+     - input
+     - converts back to back while high; a conversion in progress finishes when it falls
+   * - trim0..trim2
+     - input
+     - static C_aux gain trim, 2% steps from -8% (0) to +6% (7), 4 nominal
+   * - test_en, tc0..tc3
+     - input
+     - production test mode and its forced coarse code
+   * - dout0..dout9, dvalid
+     - output
+     - code, valid during cycle 17
+   * - vres_test
+     - analog output
+     - source follower on the reservoir in test mode; the tester sinks its bias current
+
+Test mode
+---------
+
+With test_en high at the start of a conversion the top plates are shorted during track, the coarse decisions
+are replaced by tc3..tc0 (tc3 first) and the converter parks after cycle 8 with the reservoir isolated, for as
+long as start stays high and at most 4096 cycles. The tester reads vres_test in track and in the park; the
+difference is the drop on C_ref. A drop read through the follower agrees with the drop on vres within 0.17 mV
+from 0 to 56 mV (block bench of the reservoir, schematic, tt, ss_cold, ss_hot and ff_hot).
+
+Results
+-------
+
+The results table, with the run behind each figure, is kept in the project's README.

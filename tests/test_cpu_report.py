@@ -1,0 +1,33 @@
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+spec = importlib.util.spec_from_file_location("cpu_report", Path(__file__).resolve().parent.parent / "tools" / "cpu_report.py")
+cpu_report = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(cpu_report)
+
+
+def make(folder, bench, point, log, text):
+    run = folder / "spec" / bench / point
+    run.mkdir(parents=True)
+    (run / log).write_text(text)
+
+
+def test_sums_runs_and_counts_missing(tmp_path):
+    make(tmp_path, "dc", "tt", "run.log", "x = 1\ncpu_seconds = 120.5\n")
+    make(tmp_path, "reservoir", "tt", "command.log", "cpu_seconds = 30\ncpu_seconds = 300\n")
+    make(tmp_path, "power", "tt", "run.log", "no figure here\n")
+    found = cpu_report.runs(tmp_path)
+    assert sorted(found) == [("dc", "tt", 120.5), ("power", "tt", None), ("reservoir", "tt", 300.0)]
+    assert "420.5 s" in cpu_report.report(found)[-1]
+    assert "1 runs not reported" in cpu_report.report(found)[-1]
+
+
+def test_missing_folder_fails(tmp_path):
+    assert cpu_report.main([str(tmp_path / "absent")]) == 1
+
+
+def test_garbled_figure_is_not_read(tmp_path):
+    make(tmp_path, "dc", "tt", "run.log", "cpu_seconds = lots\n")
+    assert cpu_report.runs(tmp_path) == [("dc", "tt", None)]

@@ -1,0 +1,69 @@
+# sapquell
+
+sapquell is a 10-bit, 2 MS/s fully differential SAR ADC for the column readout of an image sensor on SKY130 at
+1.8 V. Every column shares one 1.2 V reference, so the large MSB charge of each converter must not depend on its
+code. The coarse array and the MSB segment draw their charge from a local 32 pF reservoir C_ref, and an
+auxiliary capacitor C_aux chosen by the coarse code tops that charge up to the same total for every code
+(capacitive reference stabilization). A reset capacitor C_reset does the same for the return of the arrays at
+the end of the conversion. Only the six fine bits switch between the reference and ground.
+
+```
+ vinp, vinn ─> sampler ─┬─> topp, topn ───> cdac_main ───> comparator_main ───┐
+                        └─> ctopp, ctopn ─> cdac_coarse ─> comparator_coarse ─┤
+ vref ──> reservoir (C_ref, C_aux, C_reset, test follower) ── vres ─┬─> MSB    │
+                                                                    └─> coarse │
+                                                                               v
+ clk, rst_n, start, trim, test_en, tc ──────────────────────────> sar_control ──> dout[9:0], dvalid
+```
+
+The circuits are hand-written SPICE in `circuit/` (one block a file), the control is SystemVerilog in `rtl/`,
+and the benches are ngspice decks in `benches/`. The datasheet is [doc/datasheet.rst](doc/datasheet.rst); the
+review of the plan and its findings are in [doc/design_review.rst](doc/design_review.rst), and the failures met
+during design in [doc/failures.rst](doc/failures.rst).
+
+## Results
+
+Every figure below comes from transistor-level simulation of the schematic (no block is drawn yet) with
+SKY130's models, through `signoff run signoff/sapquell.toml`; the logic figures come from Icarus and the
+OpenROAD flow. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -20 C, cap high), ss_hot (ss, 1.7 V,
+85 C, cap high) and ff_hot (ff, 1.9 V, 85 C, cap low).
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Source |
+|---|---|---|---|---|---|---|
+| DC error after offset and gain fit, eight inputs (LSB) | 2 | 1.57 | 1.12 | 1.60 | 1.95 | dc bench, schematic |
+| DC error, 3 mismatch samples at tt (LSB) | 2 | 1.50 to 2.19 | | | | dc bench, schematic |
+| Full scale, differential peak (V) | | 1.243 | 1.264 | 1.259 | 1.213 | dc bench, schematic |
+| Hand-over residue at the first fine decision (mV) | | 0.24 | 0.006 | 0.006 | 0.40 | dc bench, schematic |
+| Reference charge spread over the eight inputs (fC) | | 169 | 230 | 227 | 128 | dc bench, schematic |
+| Reservoir spread after trim (LSB) | 0.5 | RESERVOIR_TT | | | | reservoir bench, schematic |
+| Power at 2 MS/s (uW) | 250 | POWER_TT | | | | power bench, schematic, logic as kit cells |
+| Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | | Icarus |
+| Routing violations, worst setup and hold slack (ns) | 0, 0, 0 | 0, 0.80, 0.12 | | | | OpenROAD flow at slow and fast corners, 5% derate |
+
+The dc figures are from the runs of `signoff sim signoff/sapquell.toml dc` made before the C_aux table was
+filled from simulation. Rows not met yet, and parts of the specification not built yet (the Python model, the
+drawn reservoir, the planted faults), are listed with their reasons in `signoff/pending`, which CI prints.
+
+## Use
+
+Two commands do all the set-up on a fresh machine of this project's kind. The first converts a ramp of 16
+inputs at tt with the whole converter (transistors, logic in Icarus through d_cosim) and writes a plot of codes
+against input to `build/demo/ramp_tt.png`; the second runs the tests, as CI does.
+
+```
+make demo
+bash .ci/run
+```
+
+`bash .ci/run` installs the packages it uses, builds the logic (d_cosim model, synthesised netlist, logic
+tests) and runs `make test`: the unit tests (pytest), then `signoff run` on every configuration in `signoff/`,
+then the CPU time of every bench run and their sum. `make tables` refills the C_aux table and the C_reset
+decoder from a test-mode simulation at tt, and `make flow` runs the place-and-route flow of the logic alone.
+
+## Tools
+
+The project needs ngspice with its XSPICE code models and Icarus (d_cosim), Icarus Verilog, Yosys, OpenROAD
+with OpenROAD-flow-scripts, SKY130 under `$PDK_ROOT`, Python 3 with numpy, matplotlib and pytest, and
+`signoff`, the sign-off command of this workplace, which runs the benches at every corner and mismatch sample
+and holds each figure to the specification's limits. Its last line is the verdict, and only SIGNOFF PASS is
+signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
