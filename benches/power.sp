@@ -43,8 +43,8 @@ vinn inn 0 pwl(
 xdut vinp vinn vref clk rst_n start trim0 trim1 trim2 test_en tc0 tc1 tc2 tc3
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dvalid vres_test vdd vss sapquell
 
-* stop just after the sixth conversion starts, so that its start edge closes the window
 .save v(clk) v(xdut.trk) v(dvalid) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(inp) v(inn) v(vdd) i(vdd) v(vref_far) i(vref_source)
+* stop just after the sixth conversion starts, so that its start edge closes the window
 .tran 1n {tfirst+5*tconv+tclk/2} 0 4n
 .control
 run

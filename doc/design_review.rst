@@ -32,7 +32,8 @@ Plan review
      - the production test cannot work
      - A source follower with its gate always on vres, biased by the tester through vres_test; the pin is read
        in track and in the park.
-     - test-read bench (benches/test_read.sp)
+     - test-read bench of the reservoir block with the tester load; the same read on the whole converter over
+       the 16 codes is *not built*
    * - C_aux taken off vres at c9 makes the hand-over charge depend on the code by 12.3 fC.
      - eats the reference margin
      - C_aux stays on vres through the hand-over and the fine search and leaves at c17.
@@ -46,8 +47,8 @@ Plan review
      - blocks the dc and DNL rows
      - The coarse array is a quarter-scale copy of the main top plate from the same unit, with the same
        input-following share (16 of 141 C_u against 64 of 563 C_u).
-     - coarse-threshold bench at ss_cold and ff_hot; the dc bench has inputs within 1 mV of three coarse
-       thresholds, one of them the outer one
+     - the dc bench has inputs within 1 mV of three nominal coarse thresholds, one of them the outer one, at
+       every corner; the coarse-threshold bench at ss_cold and ff_hot is *not built*
    * - The hand-over cannot settle to 1.4 mV in the half cycle before a first fine decision at ss_cold.
      - eats the redundancy margin
      - The hand-over has the whole of c9, the fine search runs from c10 to c16 and reset moves to c17.
@@ -74,7 +75,8 @@ Second review
      - wrong codes on silicon while every row passes
      - NOR latch, which holds while both StrongARM outputs are low, so the decision stands through the
        whole high phase.
-     - comparator delay bench checks q through the high phase
+     - comparator delay bench, which checks that q holds through the high phase; the dc bench with the latch
+       in the converter
    * - The spread row is binding on the extracted layout, and a kind models configuration can pass it on the
        schematic. Wiring of 0.4 fF a unit on the C_aux bank leaves 0.8 LSB that no trim corrects.
      - the binding row can pass on the wrong netlist

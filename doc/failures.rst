@@ -72,3 +72,13 @@ The first gate-level run of the synthesised logic spent over 15 minutes and 5 GB
 cards for each transistor. ngspice needs ``set ngbehavior=hsa`` and ``set ng_nomodcheck``, which the sign-off
 tool's start-up file already sets. Computing C_aux with arithmetic cost 765 cells; a constant table over the
 coarse code and the trim brought the logic to 632 cells.
+
+Gate-level logic loses cycles in the power bench
+------------------------------------------------
+
+The power bench runs the converter with the synthesised logic as kit cells. At tt its conversions took 20 to 22
+cycles instead of 18, and with a clkbuf_4 added in front of the logic they took 14 and the codes stuck, so the
+bench prints no power. The fixture's clock inverter drove about 100 flip-flop clock pins with a 1.1 ns edge, and
+the netlist has neither a clock tree nor hold repair, so registers race. The same netlist runs 18-cycle
+conversions in Icarus with the kit's Verilog models. The power bench needs the logic from the place-and-route
+flow (clock tree and hold repair) before it can give a figure; this is open.

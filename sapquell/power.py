@@ -35,8 +35,10 @@ def edges(table, skip, count):
     starts = measure.crossings(time, trk, half, rising=True)
     starts = starts[starts > samples[0]]
     spacing = np.diff(starts) / period
-    if np.any(np.abs(spacing - CYCLES) > 0.5):
-        raise measure.MeasureError(f"conversions start {np.max(spacing):.1f} clock cycles apart, not {CYCLES}")
+    if spacing.size:
+        worst = spacing[np.argmax(np.abs(spacing - CYCLES))]
+        if abs(worst - CYCLES) > 0.5:
+            raise measure.MeasureError(f"conversions start {worst:.1f} clock cycles apart, not {CYCLES}")
     if skip < 1 or starts.size < skip + count:
         raise measure.MeasureError("the window needs a warm-up conversion and a start after the last one")
 

@@ -26,6 +26,7 @@ SAVED = "v(clk) v(xdut.trk) v(xdut.vres) v(xdut.topp) v(xdut.topn)"
 BEFORE_EDGE = 0.3e-9
 CODES = list(range(16))
 WINDOW = 12
+REFERENCE_CODE = 7
 WINDOW_MIDDLE = 64 * WINDOW + 32 - 512
 LEAD = 4
 CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -34,7 +35,8 @@ CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_
 @dataclasses.dataclass(frozen=True)
 class Slot:
     """One conversion of a run: a test-mode code (None for an ordinary conversion), its trim, and whether it runs
-    to the end of c17 or is reset after c8."""
+    to the end of c17 or is reset after c8. A reset slot is two cycles longer than c0 to c9, because the logic takes
+    start from the third rising edge after a reset."""
 
     code: int
     trim: int
@@ -43,7 +45,7 @@ class Slot:
 
     @property
     def cycles(self):
-        return 18 if self.full else 10
+        return 18 if self.full else 12
 
 
 def pwl(points):
@@ -194,7 +196,8 @@ def converter_lsb(rows, reference):
 
 def search(folder, sources, table, reference, corner=True):
     """Every code at the middle trim, the two outer codes at trim 0, the trim solved from them and confirmed on
-    code 0 at the chosen trim. At a corner the codes run to the end of c17 and one ordinary conversion is added."""
+    code 0 against code 7 (no C_aux) at the chosen trim. At a corner the codes run to the end of c17 and one
+    ordinary conversion is added."""
     nominal = trim.NOMINAL_TRIM
     slots = [Slot(code, nominal, corner) for code in CODES] + [Slot(0, 0, False), Slot(15, 0, False)]
     if corner:
@@ -205,14 +208,16 @@ def search(folder, sources, table, reference, corner=True):
     low[0], low[15] = found[16]["c8"], found[17]["c8"]
     best, predicted = trim.solve(table, (nominal, [row["c8"] for row in middle]), (0, low))
     moved = trim.bank(table[0], nominal) - trim.bank(table[0], 0)
-    if moved == 0:
-        raise measure.MeasureError("code 0 has too small a C_aux entry to confirm the trim on")
+    if moved == 0 or table[REFERENCE_CODE] != 0:
+        raise measure.MeasureError(f"the trim can't be confirmed on code 0 against code {REFERENCE_CODE} with this table")
     drop = (middle[0]["c8"] - low[0]) / moved
-    expected = middle[0]["c8"] + drop * (trim.bank(table[0], best) - trim.bank(table[0], nominal))
+    expected = middle[0]["c8"] - middle[REFERENCE_CODE]["c8"] + drop * (trim.bank(table[0], best) - trim.bank(table[0], nominal))
     confirmed = expected
     if best != nominal:
-        rows, seconds = simulate(folder / f"confirm{best}", [Slot(0, best, False)], sources)
-        confirmed = rows[0]["c8"]
+        # against a code with no C_aux in the same run, because the reference pin sits lower in a busy run
+        confirm = [Slot(REFERENCE_CODE, best, False), Slot(REFERENCE_CODE, best, False), Slot(0, best, False)]
+        rows, seconds = simulate(folder / f"confirm{best}", confirm, sources)
+        confirmed = rows[2]["c8"] - rows[1]["c8"]
         cpu += seconds
     own = converter_lsb(middle, reference)
     lsb = min(LSB_LIMIT, own)

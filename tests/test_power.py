@@ -11,7 +11,7 @@ DELAY = 0.1
 
 
 def table(path, codes, volts, charges, conversions=6, length=18):
-    """Back-to-back conversions of length cycles from cycle LEAD on, with logic outputs DELAY cycles after the clock.
+    """Back-to-back conversions, each length cycles long, from cycle LEAD on, with logic outputs DELAY cycles after the clock.
 
     vdd draws 50 uA from the first measured conversion to the start of the sixth and 1 mA elsewhere.
     """

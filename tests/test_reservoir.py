@@ -23,11 +23,12 @@ def test_schedule_places_slots_and_pins():
     slots = [reservoir.Slot(3, 4, True), reservoir.Slot(12, 0, False), reservoir.Slot(None, 4, True, 0.5)]
     pins, inputs, starts, stop = reservoir.schedule(slots)
     lead = reservoir.LEAD + 0.5
-    assert starts == pytest.approx([lead * PERIOD, (lead + 18) * PERIOD, (lead + 28) * PERIOD])
-    assert stop == pytest.approx((lead + 46 + 1) * PERIOD)
+    # a reset slot takes two cycles more, because the logic takes start from the third edge after a reset
+    assert starts == pytest.approx([lead * PERIOD, (lead + 18) * PERIOD, (lead + 30) * PERIOD])
+    assert stop == pytest.approx((lead + 48 + 1) * PERIOD)
     levels = dict(pins["tc0"].points)
     assert levels[(lead - 0.5) * PERIOD + 1e-10] == "{vdd}"
-    assert dict(pins["test_en"].points)[(lead + 27.5) * PERIOD + 1e-10] == 0
+    assert dict(pins["test_en"].points)[(lead + 29.5) * PERIOD + 1e-10] == 0
     assert inputs.points[-1][1] == 0.5
     assert dict(pins["rst_n"].points)[(lead + 27.5) * PERIOD + 1e-10] == 0
 
