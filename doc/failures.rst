@@ -73,12 +73,25 @@ cards for each transistor. ngspice needs ``set ngbehavior=hsa`` and ``set ng_nom
 tool's start-up file already sets. Computing C_aux with arithmetic cost 765 cells; a constant table over the
 coarse code and the trim brought the logic to 632 cells.
 
-Gate-level logic loses cycles in the power bench
-------------------------------------------------
+Gate-level logic lost cycles in the power bench
+-----------------------------------------------
 
-The power bench runs the converter with the synthesised logic as kit cells. At tt its conversions took 20 to 22
-cycles instead of 18, and with a clkbuf_4 added in front of the logic they took 14 and the codes stuck, so the
-bench prints no power. The fixture's clock inverter drove about 100 flip-flop clock pins with a 1.1 ns edge, and
-the netlist has neither a clock tree nor hold repair, so registers race. The same netlist runs 18-cycle
-conversions in Icarus with the kit's Verilog models. The power bench needs the logic from the place-and-route
-flow (clock tree and hold repair) before it can give a figure; this is open.
+The first runs of the power bench, with the synthesised logic as kit cells, had conversions of 20 to 22 cycles
+instead of 18 at tt, and 14 cycles with the codes stuck when a clkbuf_4 was put in front of the logic, so the
+bench printed no power. The fixture's clock inverter drives about 100 flip-flop clock pins with a 1.1 ns edge
+and the netlist has no clock tree or hold repair, so register races were suspected. The deck was also corrected
+to take its window from trk and the clock instead of an assumed first edge. In the CI run of the corrected deck
+the four measured conversions took 18 cycles each (a 2,000 ns window), the codes were 143, 389, 634 and 880 for
+-0.9, -0.3, 0.3 and 0.9 V, and the bench gave 133.9 uW. Why the earlier runs lost cycles was not settled, so
+the gate-level logic in ngspice still needs a clock tree from the flow before its timing is trusted.
+
+First conversion of a reservoir run reads high
+----------------------------------------------
+
+In the first CI run of the reservoir bench, the check on the chosen trim (code 0 against code 7 at that trim)
+missed the prediction by 0.6 to 0.8 LSB at ss_cold and ff_hot. At ss_cold the first of two code-7 conversions
+read 1.24 mV above the second, and in the search run code 0 was the first conversion, so its level, the drop per
+C_aux unit fitted from it (38 uV against the 103 uV of code 15) and the C_aux table filled the same way all
+carried that error. Every run of the bench and of the table filling now starts with one code-7 conversion that
+is left out, and the table was filled again. The cause of the higher first reading after start-up was not
+found.

@@ -197,12 +197,15 @@ def converter_lsb(rows, reference):
 def search(folder, sources, table, reference, corner=True):
     """Every code at the middle trim, the two outer codes at trim 0, the trim solved from them and confirmed on
     code 0 against code 7 (no C_aux) at the chosen trim. At a corner the codes run to the end of c17 and one
-    ordinary conversion is added."""
+    ordinary conversion is added. The first conversion of a run is left out, because it reads about 1.2 mV
+    high (ss_cold)."""
     nominal = trim.NOMINAL_TRIM
-    slots = [Slot(code, nominal, corner) for code in CODES] + [Slot(0, 0, False), Slot(15, 0, False)]
+    slots = [Slot(REFERENCE_CODE, nominal, corner)] + [Slot(code, nominal, corner) for code in CODES]
+    slots += [Slot(0, 0, False), Slot(15, 0, False)]
     if corner:
         slots.append(Slot(None, nominal, True, WINDOW_MIDDLE * 2.4e-3 * reference / 1.2))
     found, cpu = simulate(folder / "search", slots, sources)
+    found = found[1:]
     middle = found[:16]
     low = [np.nan] * 16
     low[0], low[15] = found[16]["c8"], found[17]["c8"]

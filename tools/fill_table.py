@@ -34,10 +34,13 @@ def fill(folder):
     nominal = trim.NOMINAL_TRIM
     os.environ["SPICE_USERINIT_DIR"] = str(folder)
 
-    plain, _ = reservoir.simulate(folder / "plain", [reservoir.Slot(code, nominal, True) for code in reservoir.CODES],
+    # the first conversion of a run reads high, so each run starts with one that is left out
+    warm = [reservoir.Slot(reservoir.REFERENCE_CODE, nominal, True)]
+    plain, _ = reservoir.simulate(folder / "plain", warm + [reservoir.Slot(code, nominal, True) for code in reservoir.CODES],
                                   local.sources(folder, zero))
-    probed, _ = reservoir.simulate(folder / "probed", [reservoir.Slot(code, nominal, True) for code in (0, 15)],
+    probed, _ = reservoir.simulate(folder / "probed", warm + [reservoir.Slot(code, nominal, True) for code in (0, 15)],
                                    local.sources(folder, probe))
+    plain, probed = plain[1:], probed[1:]
 
     aux_unit = np.mean([(probed[index]["c8"] - plain[code]["c8"]) / PROBE_UNITS for index, code in enumerate((0, 15))])
     reset_unit = np.mean([(probed[index]["c17"] - plain[code]["c17"]) / (PROBE_UNITS // 16) for index, code in enumerate((0, 15))])

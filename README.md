@@ -35,14 +35,29 @@ OpenROAD flow. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -20 C, cap 
 | Full scale, differential peak (V) | | 1.243 | 1.264 | 1.259 | 1.213 | dc bench, schematic |
 | Hand-over residue at the first fine decision (mV) | | 0.24 | 0.006 | 0.006 | 0.40 | dc bench, schematic |
 | Reference charge spread over the eight inputs (fC) | | 169 | 230 | 227 | 128 | dc bench, schematic |
-| Reservoir spread after trim (LSB) | 0.5 | RESERVOIR_TT | | | | reservoir bench, schematic |
-| Power at 2 MS/s (uW) | 250 | POWER_TT | | | | power bench, schematic, logic as kit cells |
+| Reservoir spread after trim, c8 and c17 (LSB) | 0.5 | 0.075 | 0.111 | not rerun | 0.158 | reservoir bench, schematic |
+| Reservoir spread, 5 mismatch samples at tt (LSB) | 0.5 | 0.141 to 0.151 | | | | reservoir bench, schematic (c8 only) |
+| Reservoir spread at trim 4, stretch (LSB) | 0.25 | 0.075 | 0.284 | not rerun | 0.336 | reservoir bench, schematic |
+| Chosen trim, and its check against the prediction (LSB) | | 4, 0 | 5, 0.0001 | not rerun | 2, 0.27 | reservoir bench, schematic |
+| Power at 2 MS/s, vdd and vref (uW) | 250 | 133.9 (128.5 + 5.4) | | | | power bench, schematic, logic as kit cells |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | | Icarus |
 | Routing violations, worst setup and hold slack (ns) | 0, 0, 0 | 0, 0.80, 0.12 | | | | OpenROAD flow at slow and fast corners, 5% derate |
 
-The dc figures are from the runs of `signoff sim signoff/sapquell.toml dc` made before the C_aux table was
-filled from simulation. Rows not met yet, and parts of the specification not built yet (the Python model, the
-drawn reservoir, the planted faults), are listed with their reasons in `signoff/pending`, which CI prints.
+The dc, power, logic and flow figures are from a whole `signoff run` of `.ci/run` on a clean clone; the C_aux table
+and the reservoir figures were then redone, because the first conversion of each reservoir run read high (see
+the failures notes), and the reservoir figures here are from `signoff sim signoff/sapquell.toml reservoir` at
+the corners shown (ss_hot was not rerun after that change). The spread after trim is the one predicted from
+two bank settings; one conversion at the chosen trim checks it, and at ff_hot that check still differs from the
+prediction by 0.27 LSB, which is not explained yet. The table does not move the dc figures, since the
+reservoir is back on the reference before the first fine decision. Rows not met yet, and parts of the
+specification not built yet (the Python model, the drawn reservoir, three of the four planted faults), are
+listed with their reasons in `signoff/pending`, which CI prints.
+
+![codes against input for a ramp at tt](doc/ramp_tt.png)
+
+The plot is written by `make demo` (transistors at tt, logic in Icarus, 16 conversions of a slow ramp); its
+largest error after an offset and gain fit was 2.68 LSB, at +1.05 V, which shows the same S-shaped error as the
+dc bench.
 
 ## Use
 
