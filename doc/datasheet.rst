@@ -20,7 +20,7 @@ the arrays return to their track state, C_reset(B1) joins the isolated reservoir
 D = 64 B1 + 32 + 16 d0 + 16 d1 + 8 d2 + 4 d3 + 2 d4 + d5 + (d6 - 1)/2, clipped to 0 to 1023, with d = ±1.
 
 Four MSB halves a side follow their own input during track and are grounded after the top-plate switch opens,
-so full scale is vref 512 C_u / (C_T - 64 C_u), about ±1.24 V at tt with 1 LSB of 2.43 mV.
+so full scale is vref 512 C_u / (C_T - 64 C_u), about ±1.24 V at tt with 1 LSB of 2.43 mV (dc bench, schematic).
 
 Pins
 ----
