@@ -1,7 +1,7 @@
 reservoir test follower reading and park droop
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include ../circuit/reservoir.sp
+.include circuit/reservoir.sp
 .param vdd=1.8
 * The default gmin of 1 pS across every junction would push about 30 pA into vres, more than the
 * junction leakage at ff_hot, so it is lowered for the droop figure.

@@ -1,8 +1,6 @@
 """Figures of the whole-converter DC bench, from the table that its deck writes."""
 
-import argparse
 import sys
-from pathlib import Path
 
 import numpy as np
 
@@ -72,30 +70,19 @@ def figures(rows):
         "vref_charge_spread_fc": spread * 1e15,
         "conversions": len(rows),
     }
-    for index, row in enumerate(rows):
-        found[f"code{index}"] = row["code"]
-        found[f"vin{index}_mv"] = row["vin"] * 1e3
-    return found
+    return found | measure.code_figures(rows)
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("folder", type=Path)
-    parser.add_argument("--table", default="dc.txt")
-    parser.add_argument("--skip", type=int, default=1, help="warm-up conversions left out")
-    parser.add_argument("--count", type=int, default=8, help="conversions measured after the warm-up")
-    options = parser.parse_args(argv)
-    try:
+    options = measure.table_parser(__doc__, "dc.txt", 8).parse_args(argv)
+
+    def measured():
         rows = conversions(measure.read_table(options.folder / options.table), options.skip)
         if len(rows) < options.count:
             raise measure.MeasureError(f"only {len(rows)} conversions after the warm-up, {options.count} wanted")
-        rows = rows[:options.count]
-        print("\n".join(measure.figure_lines(figures(rows))))
-    except measure.MeasureError as error:
-        print(f"Error: {error}", file=sys.stderr)
-        return 1
-    return 0
+        return figures(rows[:options.count])
 
+    return measure.report(measured)
 
 if __name__ == "__main__":
     sys.exit(main())

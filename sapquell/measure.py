@@ -1,6 +1,8 @@
 """Measurements on simulated waveforms: edges, codes, line fits, charge and spreads."""
 
+import argparse
 import math
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -137,3 +139,32 @@ def figure_lines(figures):
             raise MeasureError(f"figure {name} is not a finite number: {value!r}")
         lines.append(f"{name} = {value:.6g}")
     return lines
+
+
+def report(make_figures):
+    """Print the figures that make_figures returns, or the error that stops it, and give the exit status."""
+    try:
+        print("\n".join(figure_lines(make_figures())))
+    except MeasureError as error:
+        print(f"Error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+def table_parser(description, table, count):
+    """Command line of a deck's post-processing: the run folder, its table, and the conversions to measure."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("folder", type=Path)
+    parser.add_argument("--table", default=table)
+    parser.add_argument("--skip", type=int, default=1, help="warm-up conversions left out")
+    parser.add_argument("--count", type=int, default=count, help="conversions measured after the warm-up")
+    return parser
+
+
+def code_figures(rows):
+    """The code and sampled input of each conversion, as figures."""
+    found = {}
+    for index, row in enumerate(rows):
+        found[f"code{index}"] = row["code"]
+        found[f"vin{index}_mv"] = row["vin"] * 1e3
+    return found

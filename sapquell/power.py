@@ -1,8 +1,6 @@
 """Supply and reference power of the whole converter over back-to-back conversions."""
 
-import argparse
 import sys
-from pathlib import Path
 
 import numpy as np
 
@@ -97,26 +95,12 @@ def figures(table, skip=1, count=4):
     found = {f"{name}_uw": power(table, name, first, last) * 1e6 for name in SOURCES}
     found = {"total_uw": sum(found.values())} | found
     found["window_ns"] = (last - first) * 1e9
-    for index, row in enumerate(rows):
-        found[f"code{index}"] = row["code"]
-        found[f"vin{index}_mv"] = row["vin"] * 1e3
-    return found
+    return found | measure.code_figures(rows)
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("folder", type=Path)
-    parser.add_argument("--table", default="power.txt")
-    parser.add_argument("--skip", type=int, default=1, help="warm-up conversions left out")
-    parser.add_argument("--count", type=int, default=4, help="conversions measured after the warm-up")
-    options = parser.parse_args(argv)
-    try:
-        found = figures(measure.read_table(options.folder / options.table), options.skip, options.count)
-        print("\n".join(measure.figure_lines(found)))
-    except measure.MeasureError as error:
-        print(f"Error: {error}", file=sys.stderr)
-        return 1
-    return 0
+    options = measure.table_parser(__doc__, "power.txt", 4).parse_args(argv)
+    return measure.report(lambda: figures(measure.read_table(options.folder / options.table), options.skip, options.count))
 
 
 if __name__ == "__main__":

@@ -246,16 +246,17 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--folder", type=Path, default=Path(os.environ.get("SIGNOFF_DIR", ".")))
     options = parser.parse_args(argv)
-    try:
+
+    def measured():
+        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST") if name not in os.environ]
+        if missing:
+            raise measure.MeasureError(f"{' and '.join(missing)} not set; the bench runs under signoff")
         sources = (os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], ROOT / "build" / "cosim" / "sar_control.vvp")
         corner = not os.environ.get("SIGNOFF_SEED")
         figures, _ = search(options.folder.resolve(), sources, tables.caux(), float(os.environ.get("SIGNOFF_VREF", "1.2")), corner)
-        print("\n".join(measure.figure_lines(figures)))
-    except (measure.MeasureError, KeyError) as error:
-        print(f"Error: {error}", file=sys.stderr)
-        return 1
-    return 0
+        return figures
 
+    return measure.report(measured)
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -1,7 +1,6 @@
 import importlib.util
 from pathlib import Path
 
-import pytest
 
 spec = importlib.util.spec_from_file_location("cpu_report", Path(__file__).resolve().parent.parent / "tools" / "cpu_report.py")
 cpu_report = importlib.util.module_from_spec(spec)

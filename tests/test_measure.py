@@ -96,3 +96,16 @@ def test_figure_lines_refuse_nan():
     assert measure.figure_lines({"a": 1.5}) == ["a = 1.5"]
     with pytest.raises(measure.MeasureError):
         measure.figure_lines({"a": float("nan")})
+
+
+def test_report_prints_figures_and_fails_on_errors(capsys):
+    assert measure.report(lambda: {"spread_lsb": 0.25}) == 0
+    assert capsys.readouterr().out == "spread_lsb = 0.25\n"
+
+    def broken():
+        raise measure.MeasureError("no table")
+
+    assert measure.report(broken) == 1
+    assert measure.report(lambda: {"spread_lsb": float("inf")}) == 1
+    captured = capsys.readouterr()
+    assert captured.out == "" and captured.err.count("Error:") == 2

@@ -67,3 +67,9 @@ def test_levels_refuse_a_missing_conversion():
     table = synthetic(slots[:1], [1.17], [1.2], [1.0])
     with pytest.raises(measure.MeasureError):
         reservoir.levels(table, slots)
+
+
+def test_main_fails_outside_signoff(monkeypatch, tmp_path):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    assert reservoir.main(["--folder", str(tmp_path)]) == 1
