@@ -69,7 +69,10 @@ xcpb2 ctopp pb2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=8 mult=8
 xcna2 ctopn na2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=8 mult=8
 xcnb2 ctopn nb2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=8 mult=8
 
-* fixed part, brings the total to a quarter of the main top plate
-xcpf ctopp vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=20 mult=20
-xcnf ctopn vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=20 mult=20
+* fixed part, one unit short of a quarter of the main top plate
+* The coarse groups switch from vres while it droops by 6 to 8 mV during the coarse search, and the main
+* segment's weight is set by vref after the hand-over. The missing unit raises the coarse weights by
+* about 0.7% to match.
+xcpf ctopp vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=19 mult=19
+xcnf ctopn vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=19 mult=19
 .ends cdac_coarse

@@ -34,15 +34,15 @@ xclkb clk vss vss vdd vdd clkb sky130_fd_sc_hd__inv_1
 xclki clkb vss vss vdd vdd clki sky130_fd_sc_hd__inv_1
 
 * tail and input pair
-xmtail tail clki vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half the main tail for half the pair
-xminp xp inp tail tail sky130_fd_pr__pfet_01v8 w=24 l=0.3 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 7.2 um2 for 3.1 mV pair sigma, gm/id 12 at 2.3 uA/um (55 uA)
-xminn xn inn tail tail sky130_fd_pr__pfet_01v8 w=24 l=0.3 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ as xminp
+xmtail tail clki vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a quarter of the main tail
+xminp xp inp tail tail sky130_fd_pr__pfet_01v8 w=13 l=0.3 ad=3.77 as=3.77 pd=26.58 ps=26.58 $ a quarter of the main pair, so its gate load on the quarter-scale array keeps the main array's share; 4.2 mV pair sigma
+xminn xn inn tail tail sky130_fd_pr__pfet_01v8 w=13 l=0.3 ad=3.77 as=3.77 pd=26.58 ps=26.58 $ as xminp
 
 * regenerative pairs
-xmcrossp outn outp xp vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ main ratio to the pair
-xmcrossn outp outn xn vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as xmcrossp
-xmlatchp outn outp vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ main ratio to the pair
-xmlatchn outp outn vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as xmlatchp
+xmcrossp outn outp xp vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ main ratio to the pair
+xmcrossn outp outn xn vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as xmcrossp
+xmlatchp outn outp vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.5 ad=0.22 as=0.22 pd=2.08 ps=2.08 $ main ratio to the pair
+xmlatchn outp outn vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.5 ad=0.22 as=0.22 pd=2.08 ps=2.08 $ as xmlatchp
 
 * reset to ground
 xmresetxp xp clki vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
