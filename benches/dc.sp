@@ -21,20 +21,22 @@ vtc1 tc1 0 0
 vtc2 tc2 0 0
 vtc3 tc3 0 0
 
-* warm-up, eight inputs within 1 mv of coarse thresholds at -320, 256 and 448 lsb among them, and a last one
+* warm-up, eight inputs, and a last one
+* Three inputs lie 1 mv beyond the coarse thresholds at -320, 256 and 448 lsb at tt. The coarse bench puts the
+* last two at 0.621 and 1.085 v, and -0.775 v follows from them.
 vinp inp 0 pwl(
 + 0 {vcm} {10*tclk} {vcm+(0)/2} {10*tclk+1n} {vcm+(-1.14)/2} {28*tclk} {vcm+(-1.14)/2}
-+ {28*tclk+1n} {vcm+(-0.7686)/2} {46*tclk} {vcm+(-0.7686)/2} {46*tclk+1n} {vcm+(-0.42)/2}
++ {28*tclk+1n} {vcm+(-0.7760)/2} {46*tclk} {vcm+(-0.7760)/2} {46*tclk+1n} {vcm+(-0.42)/2}
 + {64*tclk} {vcm+(-0.42)/2} {64*tclk+1n} {vcm+(-0.05)/2} {82*tclk} {vcm+(-0.05)/2}
-+ {82*tclk+1n} {vcm+(0.31)/2} {100*tclk} {vcm+(0.31)/2} {100*tclk+1n} {vcm+(0.6167)/2}
-+ {118*tclk} {vcm+(0.6167)/2} {118*tclk+1n} {vcm+(1.0784)/2} {136*tclk} {vcm+(1.0784)/2}
++ {82*tclk+1n} {vcm+(0.31)/2} {100*tclk} {vcm+(0.31)/2} {100*tclk+1n} {vcm+(0.6222)/2}
++ {118*tclk} {vcm+(0.6222)/2} {118*tclk+1n} {vcm+(1.0859)/2} {136*tclk} {vcm+(1.0859)/2}
 + {136*tclk+1n} {vcm+(1.14)/2} {154*tclk} {vcm+(1.14)/2} {154*tclk+1n} {vcm+(0)/2})
 vinn inn 0 pwl(
 + 0 {vcm} {10*tclk} {vcm-(0)/2} {10*tclk+1n} {vcm-(-1.14)/2} {28*tclk} {vcm-(-1.14)/2}
-+ {28*tclk+1n} {vcm-(-0.7686)/2} {46*tclk} {vcm-(-0.7686)/2} {46*tclk+1n} {vcm-(-0.42)/2}
++ {28*tclk+1n} {vcm-(-0.7760)/2} {46*tclk} {vcm-(-0.7760)/2} {46*tclk+1n} {vcm-(-0.42)/2}
 + {64*tclk} {vcm-(-0.42)/2} {64*tclk+1n} {vcm-(-0.05)/2} {82*tclk} {vcm-(-0.05)/2}
-+ {82*tclk+1n} {vcm-(0.31)/2} {100*tclk} {vcm-(0.31)/2} {100*tclk+1n} {vcm-(0.6167)/2}
-+ {118*tclk} {vcm-(0.6167)/2} {118*tclk+1n} {vcm-(1.0784)/2} {136*tclk} {vcm-(1.0784)/2}
++ {82*tclk+1n} {vcm-(0.31)/2} {100*tclk} {vcm-(0.31)/2} {100*tclk+1n} {vcm-(0.6222)/2}
++ {118*tclk} {vcm-(0.6222)/2} {118*tclk+1n} {vcm-(1.0859)/2} {136*tclk} {vcm-(1.0859)/2}
 + {136*tclk+1n} {vcm-(1.14)/2} {154*tclk} {vcm-(1.14)/2} {154*tclk+1n} {vcm-(0)/2})
 
 xdut vinp vinn vref clk rst_n start trim0 trim1 trim2 test_en tc0 tc1 tc2 tc3

@@ -46,15 +46,12 @@ Plan review
        coarse array with a different non-MIM share misplaces the outer threshold by 14 to 29 mV.
      - blocks the dc and DNL rows
      - The coarse array is a quarter-scale copy of the main top plate from the same unit, with the same
-       input-following share (16 of 141 C_u against 64 of 563 C_u).
-     - the dc bench has inputs within 1 mV of three nominal coarse thresholds, one of them the outer one, at
-       every corner. The coarse-threshold bench (coarse bench, signoff sim, schematic) misses its 0.5%: the
-       coarse threshold lies 3.90% inside the main one at ss_cold and 5.27% at ff_hot, 18 and 24 LSB at
-       448 LSB, beyond the ±16 LSB redundancy. The same deck without the two comparators gave 0.99% and 0.93%
-       at -448 LSB, so the coarse input pair, 24 um against the main pair's 52 um where a quarter would keep the
-       shares equal, gives most of it; the reservoir's drop of 6 to 8 mV during the coarse search gives 0.5 to
-       0.6 points (ratio_error_ref_pct leaves it out). The dc input at 1.0784 V lies 20 and 71 mV above that
-       outer coarse threshold, so the dc bench does not test it.
+       input-following share (16 of 140 C_u against 64 of 563 C_u), and the coarse comparator is the main one
+       scaled by a quarter. The fixed coarse capacitance is one unit short of a quarter, which makes up for the
+       droop of vres during the coarse search.
+     - coarse-threshold bench at ss_cold and ff_hot (row coarse_threshold of the project's configuration, 0.5%);
+       the dc bench has inputs 1 mV beyond three coarse thresholds measured at tt, one of them the outer one, at
+       every corner
    * - The hand-over cannot settle to 1.4 mV in the half cycle before a first fine decision at ss_cold.
      - eats the redundancy margin
      - The hand-over has the whole of c9, the fine search runs from c10 to c16 and reset moves to c17.

@@ -95,3 +95,38 @@ C_aux unit fitted from it (38 uV against the 103 uV of code 15) and the C_aux ta
 carried that error. Every run of the bench and of the table filling now starts with one code-7 conversion that
 is left out, and the table was filled again. The cause of the higher first reading after start-up was not
 found.
+
+Coarse thresholds inside the main ones
+--------------------------------------
+
+The first run of the coarse-threshold bench found the coarse thresholds 3.9% (ss_cold) and 5.3% (ff_hot) inside
+the main array's, 18 and 24 LSB at 448 LSB, beyond the ±16 LSB of redundancy. A dc run at ff_hot with inputs
+between the two thresholds coded 1.02 V as 944, the bottom of the redundant range of coarse code 15, where 941
+was due. The dc bench had missed it, because its input near the outer threshold lay 20 mV (ss_cold) and 71 mV
+(ff_hot) above the coarse threshold. The coarse comparator's input pair was 24 um against the main pair's 52 um,
+so its gate load was 46% of the main one on an array a quarter as large. The coarse comparator is now the main
+one scaled by a quarter (13 um pair, 8.0 fF in reset against 32.3 fF), which left 0.96% and 0.85%. Most of that
+came from vres drooping by 6 to 8 mV during the coarse search, while the main segment's weight is set by vref
+after the hand-over, so the fixed coarse capacitance is one unit short of a quarter of the main top plate. The
+ratio error is then 0.14% at ss_cold, 0.09% at tt and 0.13% at ff_hot (coarse bench, signoff sim, schematic).
+The dc bench's three inputs near coarse thresholds now lie 1 mV beyond the thresholds measured at tt.
+
+With those inputs the dc bench gave 2.15 LSB at ff_hot (at 0.622 V), 1.82 at tt, 1.80 at ss_hot and 1.00 at
+ss_cold, so the S-shaped error of the comparator's gate charge (see above) broke the row at ff_hot. The main pair
+was halved to 26 um and the coarse pair to 6.5 um, which gave 1.83 (tt), 1.36 (ss_cold), 0.92 (ss_hot) and
+1.73 LSB (ff_hot), with the coarse ratio error at 0.15% (ss_cold) and 0.10% (ff_hot) and the reservoir spread
+at 0.21 (tt) and 0.24 LSB (ff_hot) with the same C_aux table (signoff sim of each bench, schematic). The error
+at tt did not fall, so the gate charge is not its only cause. The pair sigma rises to about 3.2 mV (main) and
+6.3 mV (coarse), about 21 mV at 3 sigma together against 14 mV in the redundancy budget.
+
+CI over its CPU budget
+----------------------
+
+The CI run of the first cut summed 354 CPU-minutes of bench runs against the budget of 240, and most of a run's
+time went into evaluating the transistor models (107 of 139 s in a short dc run). Two things cut it. KLU takes
+about two thirds of the time of ngspice's default solver here. The XSPICE bridges of the logic also make ngspice
+cut the truncation tolerance trtol from 7 to 1 for the whole circuit, which doubles the number of time points of
+the analog part. The option xtrtol=7 sets it back, and a dc run at tt then took 338 s of CPU against 902 s
+before, with the same codes and fit. The reservoir bench at ss_hot took 749 s against 1,944 s, and its figures
+moved by 0.012 LSB (spread after trim) and 0.03 LSB (spread at the end of c17), with the same trim.
+
