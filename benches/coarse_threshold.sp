@@ -129,9 +129,14 @@ xcoarse ctopp ctopn vinp vinn vres trk cup0 cup1 cup2 cdn0 cdn1 cdn2 vdd vss cda
 xreservoir vres vref ref_on vss vss vss vss vss vss vss vss vss vss vss vss vss
 + vss vres_test vdd vss reservoir
 
-* comparators with their clocks held high, in reset, for their input capacitance
-xcmpm topp topn vdd cmpm cmpmb vdd vss comparator_main
-xcmpc ctopp ctopn vdd cmpc cmpcb vdd vss comparator_coarse
+* comparators with their clocks held high, in reset, for their input capacitance, joined to their top plates
+* as the logic joins them: the coarse one in c4 to c7 and the main one from c10
+vjoinc joinc 0 pulse(0 {vdd} {at(0,4)} {edge} {edge} {4*tclk-edge} {tconv})
+vjoinm joinm 0 pulse(0 {vdd} {at(0,10)} {edge} {edge} {2*tclk-edge} {tconv})
+xjoinm topp topn joinm cinp cinn vdd vss comparator_join
+xjoinc ctopp ctopn joinc ccinp ccinn vdd vss comparator_join
+xcmpm cinp cinn vdd cmpm cmpmb vdd vss comparator_main
+xcmpc ccinp ccinn vdd cmpc cmpcb vdd vss comparator_coarse
 
 * estimated wiring, as in the converter
 cwtopp topp vss 20f

@@ -5,9 +5,9 @@ xclkb clk vss vss vdd vdd clkb sky130_fd_sc_hd__inv_1
 xclki clkb vss vss vdd vdd clki sky130_fd_sc_hd__inv_2
 
 * tail and input pair, wells on the tail to drop the body effect
-xmtail tail clki vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pair sets the current, tail node stays near vdd
-xminp xp inp tail tail sky130_fd_pr__pfet_01v8 w=26 l=0.3 ad=7.54 as=7.54 pd=52.6 ps=52.6 $ gate charge bends the msb steps, so 7.8 um2 and 3.2 mV pair sigma; l=0.3 for integration gain
-xminn xn inn tail tail sky130_fd_pr__pfet_01v8 w=26 l=0.3 ad=7.54 as=7.54 pd=52.6 ps=52.6 $ as xminp
+xmtail tail clki vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pair sets the current, tail node stays near vdd
+xminp xp inp tail tail sky130_fd_pr__pfet_01v8 w=52 l=0.3 ad=15.08 as=15.08 pd=104.6 ps=104.6 $ 15.6 um2 for 2.1 mV pair sigma, l=0.3 for integration gain, gm/id 12 at 2.2 uA/um (115 uA)
+xminn xn inn tail tail sky130_fd_pr__pfet_01v8 w=52 l=0.3 ad=15.08 as=15.08 pd=104.6 ps=104.6 $ as xminp
 
 * regenerative pairs
 xmcrossp outn outp xp vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 3 um2 keeps its offset share small, regular vt delays regeneration for gain
@@ -34,9 +34,9 @@ xclkb clk vss vss vdd vdd clkb sky130_fd_sc_hd__inv_1
 xclki clkb vss vss vdd vdd clki sky130_fd_sc_hd__inv_1
 
 * tail and input pair
-xmtail tail clki vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ a quarter of the main tail
-xminp xp inp tail tail sky130_fd_pr__pfet_01v8 w=6.5 l=0.3 ad=1.89 as=1.89 pd=13.58 ps=13.58 $ a quarter of the main pair, so its gate load on the quarter-scale array keeps the main array's share; 6.3 mV pair sigma
-xminn xn inn tail tail sky130_fd_pr__pfet_01v8 w=6.5 l=0.3 ad=1.89 as=1.89 pd=13.58 ps=13.58 $ as xminp
+xmtail tail clki vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a quarter of the main tail
+xminp xp inp tail tail sky130_fd_pr__pfet_01v8 w=13 l=0.3 ad=3.77 as=3.77 pd=26.58 ps=26.58 $ a quarter of the main pair, so its gate load on the quarter-scale array keeps the main array's share; 4.2 mV pair sigma
+xminn xn inn tail tail sky130_fd_pr__pfet_01v8 w=13 l=0.3 ad=3.77 as=3.77 pd=26.58 ps=26.58 $ as xminp
 
 * regenerative pairs
 xmcrossp outn outp xp vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ main ratio to the pair
@@ -55,3 +55,21 @@ xlatchq outn qb vss vss vdd vdd q sky130_fd_sc_hd__nor2_1
 xlatchqb outp q vss vss vdd vdd qb sky130_fd_sc_hd__nor2_1
 
 .ends comparator_coarse
+
+* comparator inputs joined to the top plates while join is high and shorted together otherwise
+* The gates then see the top plates only once their swing has ended, so their voltage-dependent charge
+* does not bend the array's steps, and equal charge on both gates moves only the common mode.
+.subckt comparator_join topp topn join inp inn vdd vss
+
+* the join waits until the sampler has opened, which happens on the same clock edge for the coarse comparator
+xdelay join vss vss vdd vdd joind sky130_fd_sc_hd__dlygate4sd3_1
+xjoinb joind vss vss vdd vdd joinb sky130_fd_sc_hd__inv_1
+
+* series switches and equaliser
+xmpn topp joind inp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 3 kohm with the pfet, 0.4 ns into the main pair
+xmpp topp joinb inp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ upper part of the top-plate range
+xmnn topn joind inn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xmpn
+xmnp topn joinb inn vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xmpp
+xmsn inp joinb inn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equalises the gates between joins
+xmsp inp joind inn vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xmsn
+.ends comparator_join

@@ -14,12 +14,14 @@ xcoarse ctopp ctopn vinp vinn vres trk cup0 cup1 cup2 cdn0 cdn1 cdn2 vdd vss cda
 xreservoir vres vref ref_on aux0 aux1 aux2 aux3 aux4 aux5 aux6 aux7 aux8 rst0 rst1 rst2 rst3
 + test_en vres_test vdd vss reservoir
 
-* comparators and their gated clocks
+* comparators and their gated clocks, each joined to its top plates for its own search
 xclkb clk vss vss vdd vdd clkb sky130_fd_sc_hd__inv_2
 xgatem meval clkb vss vss vdd vdd clkm sky130_fd_sc_hd__nand2_1
 xgatec ceval clkb vss vss vdd vdd clkc sky130_fd_sc_hd__nand2_1
-xcmpm topp topn clkm cmpm cmpmb vdd vss comparator_main
-xcmpc ctopp ctopn clkc cmpc cmpcb vdd vss comparator_coarse
+xcmpm cinp cinn clkm cmpm cmpmb vdd vss comparator_main
+xcmpc ccinp ccinn clkc cmpc cmpcb vdd vss comparator_coarse
+xjoinm topp topn meval cinp cinn vdd vss comparator_join
+xjoinc ctopp ctopn ceval ccinp ccinn vdd vss comparator_join
 
 * control
 xcontrol clk rst_n start trim0 trim1 trim2 test_en tc0 tc1 tc2 tc3 cmpm cmpc
