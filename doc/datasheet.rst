@@ -19,6 +19,11 @@ weights 16, 16, 8, 4, 2 and 1 LSB give ±16 LSB of redundancy around the coarse 
 the arrays return to their track state, C_reset(B1) joins the isolated reservoir and the code is registered:
 D = 64 B1 + 32 + 16 d0 + 16 d1 + 8 d2 + 4 d3 + 2 d4 + d5 + (d6 - 1)/2, clipped to 0 to 1023, with d = ±1.
 
+Each comparator is joined to its top plates only while it decides, the coarse one in cycles 4 to 7 and the main
+one in cycles 10 to 16, and its two inputs are shorted together otherwise. The gate charge of the input pairs,
+which depends on the voltage, then never sees the swing of the top plates from the sampled input to the common
+mode, and the charge that equal gates share with the top plates on joining moves only the common mode.
+
 Four MSB halves a side follow their own input during track and are grounded after the top-plate switch opens,
 so full scale is vref 512 C_u / (C_T - 64 C_u), about ±1.24 V at tt with 1 LSB of 2.43 mV (dc bench, schematic).
 

@@ -44,8 +44,8 @@ and the MSB step (sampled value minus the residue at c10) lies within 0.02 mV of
 but within 4.8 mV with it, because the gate capacitance of the 52 um input pair changes by tens of femtofarads
 while the top plates move from the sampled input to the common mode. Series switches that joined the pair to the
 top plates only during the fine search were tried and made the error worse (4.6 LSB), because the isolated gates
-kept a charge that depends on the previous decisions, and they were taken out. This is still open: a smaller
-pair with a preamplifier, or an input stage with a flat capacitance over 0 to 1.2 V, is the next step.
+kept a charge that depends on the previous decisions, and they were taken out. Switches that also short the two
+inputs together between joins removed the error (see the coarse thresholds below).
 
 Reservoir switch injection and leakage
 --------------------------------------
@@ -112,12 +112,14 @@ ratio error is then 0.14% at ss_cold, 0.09% at tt and 0.13% at ff_hot (coarse be
 The dc bench's three inputs near coarse thresholds now lie 1 mV beyond the thresholds measured at tt.
 
 With those inputs the dc bench gave 2.15 LSB at ff_hot (at 0.622 V), 1.82 at tt, 1.80 at ss_hot and 1.00 at
-ss_cold, so the S-shaped error of the comparator's gate charge (see above) broke the row at ff_hot. The main pair
-was halved to 26 um and the coarse pair to 6.5 um, which gave 1.83 (tt), 1.36 (ss_cold), 0.92 (ss_hot) and
-1.73 LSB (ff_hot), with the coarse ratio error at 0.15% (ss_cold) and 0.10% (ff_hot) and the reservoir spread
-at 0.21 (tt) and 0.24 LSB (ff_hot) with the same C_aux table (signoff sim of each bench, schematic). The error
-at tt did not fall, so the gate charge is not its only cause. The pair sigma rises to about 3.2 mV (main) and
-6.3 mV (coarse), about 21 mV at 3 sigma together against 14 mV in the redundancy budget.
+ss_cold, so the S-shaped error of the comparator's gate charge (see above) broke the row at ff_hot. Halving both
+pairs (26 and 6.5 um) gave 1.83, 1.36, 0.92 and 1.73 LSB, so the error at tt did not fall. Each comparator is
+now joined to its top plates through a transmission gate only while it decides (the coarse one in c4 to c7,
+the main one in c10 to c16), and its inputs are shorted together otherwise, so the gates never follow the top
+plates through their swing. The dc error then fell to 0.39 LSB at tt and 0.52 LSB at ff_hot, and the pairs went back to
+52 and 13 um. The comparators' input capacitance no longer sets either threshold, so the coarse ratio error
+became -0.39% at ss_cold and -0.18% to -0.47% at ff_hot with 19 fixed units, and +0.48% and +0.38% to +0.65%
+with 18 (coarse bench, signoff sim, schematic); 19 were kept.
 
 CI over its CPU budget
 ----------------------
