@@ -25,7 +25,9 @@ which depends on the voltage, then never sees the swing of the top plates from t
 mode, and the charge that equal gates share with the top plates on joining moves only the common mode.
 
 Four MSB halves a side follow their own input during track and are grounded after the top-plate switch opens,
-so full scale is vref 512 C_u / (C_T - 64 C_u), about ±1.24 V at tt with 1 LSB of 2.43 mV (dc bench, schematic).
+so full scale is vref 512 C_u / (C_T - 64 C_u), about ±1.30 V at tt with 1 LSB of 2.53 mV (dc bench, schematic).
+The comparators are off the top plates while the arrays switch, so C_T holds the arrays, the sampler and the
+wiring alone.
 
 Pins
 ----
