@@ -130,5 +130,8 @@ about two thirds of the time of ngspice's default solver here. The XSPICE bridge
 cut the truncation tolerance trtol from 7 to 1 for the whole circuit, which doubles the number of time points of
 the analog part. The option xtrtol=7 sets it back, and a dc run at tt then took 338 s of CPU against 902 s
 before, with the same codes and fit. The reservoir bench at ss_hot took 749 s against 1,944 s, and its figures
-moved by 0.012 LSB (spread after trim) and 0.03 LSB (spread at the end of c17), with the same trim.
+moved by 0.012 LSB (spread after trim) and 0.03 LSB (spread at the end of c17), with the same trim. Letting
+ngspice bypass devices whose terminals have not moved (bypass=1) took the dc run at tt from 376 to 269 s with
+the same codes, a hand-over residue 1 uV apart and a charge spread 2 fC apart. The table filling and the demo
+take the same options from the sign-off configuration.
 
