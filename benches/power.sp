@@ -4,9 +4,10 @@ sapquell power bench with synthesised logic
 .include circuit/sapquell.sp
 .include build/synth/sar_control.sp
 
-* select KLU, because this ngspice build defaults to Sparse 1.3, which takes about
-* 2.5 times the CPU time on the gate-level logic
-.option klu
+* Under trapezoidal integration a flip-flop of the sequencer changed state on a falling clock edge, crossed
+* by time steps of 200 to 400 ps, and a conversion lost a cycle. Gear integration does not ring on such steps;
+* trtol=1 did not finish within 60 minutes.
+.option klu method=gear
 
 .param vdd=1.8 vref=1.2 vcm=0.6
 .param tclk={1/36e6}

@@ -82,8 +82,14 @@ bench printed no power. The fixture's clock inverter drives about 100 flip-flop 
 and the netlist has no clock tree or hold repair, so register races were suspected. The deck was also corrected
 to take its window from trk and the clock instead of an assumed first edge. In the CI run of the corrected deck
 the four measured conversions took 18 cycles each (a 2,000 ns window), the codes were 143, 389, 634 and 880 for
--0.9, -0.3, 0.3 and 0.9 V, and the bench gave 133.9 uW. Why the earlier runs lost cycles was not settled, so
-the gate-level logic in ngspice still needs a clock tree from the flow before its timing is trusted.
+-0.9, -0.3, 0.3 and 0.9 V, and the bench gave 133.9 uW. With the logic synthesised again from the refilled
+tables, the fourth conversion took 17 cycles and two codes were 32 and 11 LSB off. The same netlist passed the
+logic's self-checking bench in Icarus with the kit's Verilog models (1,188 conversions, no failure), and the
+logic alone in ngspice counted correctly, so the netlist was not at fault. A clkbuf_8 on each clock net, as
+the flow's clock tree would give, sharpened the clock at the flip-flops to 0.2 to 0.3 ns, but a run that saved
+the sequencer's state showed bit 0 of the cycle count set on a falling clock edge, with only five time points
+in the 1.3 ns around that edge. The power bench now integrates by Gear; trtol=1 did not finish within the
+bench's 60 minutes.
 
 First conversion of a reservoir run reads high
 ----------------------------------------------

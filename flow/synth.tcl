@@ -13,6 +13,10 @@ synth -flatten -top sar_control
 
 dfflibmap -liberty $liberty -dont_use *lpflow*
 abc -liberty $liberty -dont_use *lpflow*
+
+# one clock buffer a clock net, standing in for the flow's clock tree
+setattr -set clkbuf_sink 1 =sky130_fd_sc_hd__df*/w:CLK
+clkbufmap -buf sky130_fd_sc_hd__clkbuf_8 X:A
 opt_clean -purge
 
 # constants from tie cells, and a buffer wherever one net drives two ports
