@@ -4,8 +4,9 @@ reservoir test follower reading and park droop
 .include circuit/reservoir.sp
 .param vdd=1.8
 * The default gmin of 1 pS across every junction would push about 30 pA into vres, more than the
-* junction leakage at ff_hot, so it is lowered for the droop figure.
-.option noinit gmin=1e-15
+* junction leakage at ff_hot, so it is lowered for the droop figure. Device bypass, which the other benches
+* use, let the full C_aux copy drift by 1 mV over the park, so it is off here.
+.option noinit gmin=1e-15 bypass=0
 .param edge=100p
 .param bias=20u
 
