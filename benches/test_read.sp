@@ -82,5 +82,6 @@ end
 
 print read_error_mv
 print droop_mv
+shell $ROOT/tools/ngspice_cpu.sh
 .endc
 .end
