@@ -147,14 +147,8 @@ def main(argv=None):
     parser.add_argument("folder", type=Path)
     parser.add_argument("--table", default="coarse.txt")
     options = parser.parse_args(argv)
-    try:
-        steps = [step for _, step in THRESHOLDS for _ in range(INPUTS)]
-        found = thresholds(reads(measure.read_table(options.folder / options.table), steps))
-        print("\n".join(measure.figure_lines(figures(found))))
-    except measure.MeasureError as error:
-        print(f"Error: {error}", file=sys.stderr)
-        return 1
-    return 0
+    steps = [step for _, step in THRESHOLDS for _ in range(INPUTS)]
+    return measure.report(lambda: figures(thresholds(reads(measure.read_table(options.folder / options.table), steps))))
 
 
 if __name__ == "__main__":
