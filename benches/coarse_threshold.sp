@@ -19,8 +19,9 @@ sapquell coarse-threshold bench: coarse and main array thresholds at -448, 256 a
 .param tlead={2*tclk} tconv={12*tclk} tcq=0.3n edge=100p
 .func at(n, k) {tlead+n*tconv+k*tclk+tcq}
 
-* inputs three apiece, 55 mv apart, about the thresholds of -448, 256 and 448 lsb, so that both arrays' zero
-* crossings lie between the first and the last input of each threshold at every corner; the coarse difference
+* inputs three apiece, 55 mv apart, about the thresholds of -448, 256 and 448 lsb as they lay before the
+* comparators were joined only while deciding. At -448 and 448 lsb the zero crossings now lie up to 31 mv
+* beyond the outermost input, where the fitted line is extended. The coarse difference
 * is read in the low half of c7 (-448, 448) or c5 (256), where the coarse comparator decides on that threshold,
 * and the main difference in the low half of c10, where the first fine decision falls, before any fine bit moves
 .param outer=1.055 inner=0.6 apart=0.055

@@ -22,8 +22,9 @@ vtc2 tc2 0 0
 vtc3 tc3 0 0
 
 * warm-up, eight inputs, and a last one
-* Three inputs lie 1 mv beyond the coarse thresholds at -320, 256 and 448 lsb at tt. The coarse bench puts the
-* last two at 0.621 and 1.085 v, and -0.775 v follows from them.
+* Three inputs were placed 1 mv beyond the coarse thresholds at -320, 256 and 448 lsb that the coarse bench
+* measured at tt before the comparators were joined to their top plates only while deciding. Full scale has
+* grown since, and the thresholds now lie about 25 to 50 mv further out.
 vinp inp 0 pwl(
 + 0 {vcm} {10*tclk} {vcm+(0)/2} {10*tclk+1n} {vcm+(-1.14)/2} {28*tclk} {vcm+(-1.14)/2}
 + {28*tclk+1n} {vcm+(-0.7760)/2} {46*tclk} {vcm+(-0.7760)/2} {46*tclk+1n} {vcm+(-0.42)/2}

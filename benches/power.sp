@@ -7,7 +7,7 @@ sapquell power bench with synthesised logic
 * Under trapezoidal integration a flip-flop of the sequencer changed state on a falling clock edge, crossed
 * by time steps of 200 to 400 ps, and a conversion lost a cycle. Gear integration does not ring on such steps;
 * trtol=1 did not finish within 60 minutes.
-.option klu method=gear
+.option method=gear
 
 .param vdd=1.8 vref=1.2 vcm=0.6
 .param tclk={1/36e6}

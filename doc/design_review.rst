@@ -50,8 +50,8 @@ Plan review
        scaled by a quarter. The fixed coarse capacitance is one unit short of a quarter, which makes up for the
        droop of vres during the coarse search.
      - coarse-threshold bench at ss_cold and ff_hot (row coarse_threshold of the project's configuration, 0.5%);
-       the dc bench has inputs 1 mV beyond three coarse thresholds measured at tt, one of them the outer one, at
-       every corner
+       the dc bench's three inputs near coarse thresholds were placed for the circuit before the comparator
+       joins and now lie about 25 to 50 mV inside them (*to be moved*, listed in the pending list)
    * - The hand-over cannot settle to 1.4 mV in the half cycle before a first fine decision at ss_cold.
      - eats the redundancy margin
      - The hand-over has the whole of c9, the fine search runs from c10 to c16 and reset moves to c17.

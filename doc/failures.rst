@@ -115,7 +115,7 @@ one scaled by a quarter (13 um pair, 8.0 fF in reset against 32.3 fF), which lef
 came from vres drooping by 6 to 8 mV during the coarse search, while the main segment's weight is set by vref
 after the hand-over, so the fixed coarse capacitance is one unit short of a quarter of the main top plate. The
 ratio error is then 0.14% at ss_cold, 0.09% at tt and 0.13% at ff_hot (coarse bench, signoff sim, schematic).
-The dc bench's three inputs near coarse thresholds now lie 1 mV beyond the thresholds measured at tt.
+The dc bench's three inputs near coarse thresholds were then placed 1 mV beyond the thresholds measured at tt.
 
 With those inputs the dc bench gave 2.15 LSB at ff_hot (at 0.622 V), 1.82 at tt, 1.80 at ss_hot and 1.00 at
 ss_cold, so the S-shaped error of the comparator's gate charge (see above) broke the row at ff_hot. Halving both
@@ -125,7 +125,9 @@ the main one in c10 to c16), and its inputs are shorted together otherwise, so t
 plates through their swing. The dc error then fell to 0.39 LSB at tt and 0.52 LSB at ff_hot, and the pairs went back to
 52 and 13 um. The comparators' input capacitance no longer sets either threshold, so the coarse ratio error
 became -0.39% at ss_cold and -0.18% to -0.47% at ff_hot with 19 fixed units, and +0.48% and +0.38% to +0.65%
-with 18 (coarse bench, signoff sim, schematic); 19 were kept.
+with 18 (coarse bench, signoff sim, schematic); 19 were kept. Full scale grew to about ±1.30 V, so the thresholds
+moved out by 25 to 50 mV, away from the dc bench's inputs and beyond the coarse bench's inputs at ±448 LSB,
+whose zero crossings are now found by extending the fitted line.
 
 CI over its CPU budget
 ----------------------
