@@ -21,30 +21,37 @@ vtc1 tc1 0 0
 vtc2 tc2 0 0
 vtc3 tc3 0 0
 
-* warm-up, eight inputs, and a last one
+* warm-up, eight DC inputs, both ends of coarse window 1 for the charge from vref, and a last one
 * Three inputs were placed 1 mv beyond the coarse thresholds at -320, 256 and 448 lsb that the coarse bench
-* measured at tt before the comparators were joined to their top plates only while deciding. Full scale has
-* grown since, and the thresholds now lie about 25 to 50 mv further out.
+* measured at tt before the comparators were joined to their top plates only while deciding.
 vinp inp 0 pwl(
-+ 0 {vcm} {10*tclk} {vcm+(0)/2} {10*tclk+1n} {vcm+(-1.14)/2} {28*tclk} {vcm+(-1.14)/2}
-+ {28*tclk+1n} {vcm+(-0.7760)/2} {46*tclk} {vcm+(-0.7760)/2} {46*tclk+1n} {vcm+(-0.42)/2}
-+ {64*tclk} {vcm+(-0.42)/2} {64*tclk+1n} {vcm+(-0.05)/2} {82*tclk} {vcm+(-0.05)/2}
-+ {82*tclk+1n} {vcm+(0.31)/2} {100*tclk} {vcm+(0.31)/2} {100*tclk+1n} {vcm+(0.6222)/2}
-+ {118*tclk} {vcm+(0.6222)/2} {118*tclk+1n} {vcm+(1.0859)/2} {136*tclk} {vcm+(1.0859)/2}
-+ {136*tclk+1n} {vcm+(1.14)/2} {154*tclk} {vcm+(1.14)/2} {154*tclk+1n} {vcm+(0)/2})
++ 0 {vcm+(0)/2} {10*tclk} {vcm+(0)/2} {10*tclk+1n} {vcm+(-1.14)/2}
++ {28*tclk} {vcm+(-1.14)/2} {28*tclk+1n} {vcm+(-0.776)/2}
++ {46*tclk} {vcm+(-0.776)/2} {46*tclk+1n} {vcm+(-0.42)/2}
++ {64*tclk} {vcm+(-0.42)/2} {64*tclk+1n} {vcm+(-0.05)/2} {82*tclk} {vcm+(-0.05)/2} {82*tclk+1n} {vcm+(0.31)/2}
++ {100*tclk} {vcm+(0.31)/2} {100*tclk+1n} {vcm+(0.6222)/2}
++ {118*tclk} {vcm+(0.6222)/2} {118*tclk+1n} {vcm+(1.0859)/2}
++ {136*tclk} {vcm+(1.0859)/2} {136*tclk+1n} {vcm+(1.14)/2}
++ {154*tclk} {vcm+(1.14)/2} {154*tclk+1n} {vcm+(-1.052)/2}
++ {172*tclk} {vcm+(-1.052)/2} {172*tclk+1n} {vcm+(-0.9192)/2}
++ {190*tclk} {vcm+(-0.9192)/2} {190*tclk+1n} {vcm+(0)/2})
 vinn inn 0 pwl(
-+ 0 {vcm} {10*tclk} {vcm-(0)/2} {10*tclk+1n} {vcm-(-1.14)/2} {28*tclk} {vcm-(-1.14)/2}
-+ {28*tclk+1n} {vcm-(-0.7760)/2} {46*tclk} {vcm-(-0.7760)/2} {46*tclk+1n} {vcm-(-0.42)/2}
-+ {64*tclk} {vcm-(-0.42)/2} {64*tclk+1n} {vcm-(-0.05)/2} {82*tclk} {vcm-(-0.05)/2}
-+ {82*tclk+1n} {vcm-(0.31)/2} {100*tclk} {vcm-(0.31)/2} {100*tclk+1n} {vcm-(0.6222)/2}
-+ {118*tclk} {vcm-(0.6222)/2} {118*tclk+1n} {vcm-(1.0859)/2} {136*tclk} {vcm-(1.0859)/2}
-+ {136*tclk+1n} {vcm-(1.14)/2} {154*tclk} {vcm-(1.14)/2} {154*tclk+1n} {vcm-(0)/2})
++ 0 {vcm-(0)/2} {10*tclk} {vcm-(0)/2} {10*tclk+1n} {vcm-(-1.14)/2}
++ {28*tclk} {vcm-(-1.14)/2} {28*tclk+1n} {vcm-(-0.776)/2}
++ {46*tclk} {vcm-(-0.776)/2} {46*tclk+1n} {vcm-(-0.42)/2}
++ {64*tclk} {vcm-(-0.42)/2} {64*tclk+1n} {vcm-(-0.05)/2} {82*tclk} {vcm-(-0.05)/2} {82*tclk+1n} {vcm-(0.31)/2}
++ {100*tclk} {vcm-(0.31)/2} {100*tclk+1n} {vcm-(0.6222)/2}
++ {118*tclk} {vcm-(0.6222)/2} {118*tclk+1n} {vcm-(1.0859)/2}
++ {136*tclk} {vcm-(1.0859)/2} {136*tclk+1n} {vcm-(1.14)/2}
++ {154*tclk} {vcm-(1.14)/2} {154*tclk+1n} {vcm-(-1.052)/2}
++ {172*tclk} {vcm-(-1.052)/2} {172*tclk+1n} {vcm-(-0.9192)/2}
++ {190*tclk} {vcm-(-0.9192)/2} {190*tclk+1n} {vcm-(0)/2})
 
 xdut vinp vinn vref clk rst_n start trim0 trim1 trim2 test_en tc0 tc1 tc2 tc3
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dvalid vres_test vdd vss sapquell
 
 .save v(clk) v(xdut.trk) v(xdut.meval) v(dvalid) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(xdut.vres) v(vref) i(vref_source) v(inp) v(inn)
-.tran 1n {184*tclk} 0 4n
+.tran 1n {205*tclk} 0 4n
 .control
 run
 set wr_singlescale

@@ -45,7 +45,7 @@ xftgb trkd trkdd vss vss vdd vdd ftgb sky130_fd_sc_hd__nand2_1
 xfgb trkd trkdd vss vss vdd vdd fgb sky130_fd_sc_hd__or2_1
 
 * msb segment: unit k has halves a (track on vres) and b (track on ground) on each side
-* units 11 to 14 have their b halves following the input during track
+* units 13 and 14 have their b halves following the input during track
 
 * unit 0
 xdn0 dn0 vres pa0 nb0 vdd vss cdac_cell
@@ -136,16 +136,16 @@ xcna10 topn na10 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=16 mult=16
 xcnb10 topn nb10 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=16 mult=16
 
 * unit 11
-xdn11 dn11 vres pa11 nb11 vinn ftg ftgb fgb vdd vss cdac_cell_follow
-xup11 up11 vres na11 pb11 vinp ftg ftgb fgb vdd vss cdac_cell_follow
+xdn11 dn11 vres pa11 nb11 vdd vss cdac_cell
+xup11 up11 vres na11 pb11 vdd vss cdac_cell
 xcpa11 topp pa11 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=16 mult=16
 xcpb11 topp pb11 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=16 mult=16
 xcna11 topn na11 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=16 mult=16
 xcnb11 topn nb11 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=16 mult=16
 
 * unit 12
-xdn12 dn12 vres pa12 nb12 vinn ftg ftgb fgb vdd vss cdac_cell_follow
-xup12 up12 vres na12 pb12 vinp ftg ftgb fgb vdd vss cdac_cell_follow
+xdn12 dn12 vres pa12 nb12 vdd vss cdac_cell
+xup12 up12 vres na12 pb12 vdd vss cdac_cell
 xcpa12 topp pa12 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=16 mult=16
 xcpb12 topp pb12 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=16 mult=16
 xcna12 topn na12 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=16 mult=16

@@ -12,7 +12,8 @@ xmain topp topn vinp vinn vres vref trk
 xcoarse ctopp ctopn vinp vinn vres trk cup0 cup1 cup2 cdn0 cdn1 cdn2 vdd vss cdac_coarse
 
 xreservoir vres vref ref_on aux0 aux1 aux2 aux3 aux4 aux5 aux6 aux7 aux8 rst0 rst1 rst2 rst3
-+ test_en vres_test vdd vss reservoir
++ rst4 rst5 vdd vss reservoir
+xfollower vres test_en vres_test vdd vss test_follower
 
 * comparators and their gated clocks, each joined to its top plates for its own search
 xclkb clk vss vss vdd vdd clkb sky130_fd_sc_hd__inv_2
@@ -29,7 +30,7 @@ xcontrol clk rst_n start trim0 trim1 trim2 test_en tc0 tc1 tc2 tc3 cmpm cmpc
 + up0 up1 up2 up3 up4 up5 up6 up7 up8 up9 up10 up11 up12 up13 up14
 + dn0 dn1 dn2 dn3 dn4 dn5 dn6 dn7 dn8 dn9 dn10 dn11 dn12 dn13 dn14
 + fup0 fup1 fup2 fup3 fup4 fup5 fdn0 fdn1 fdn2 fdn3 fdn4 fdn5
-+ aux0 aux1 aux2 aux3 aux4 aux5 aux6 aux7 aux8 rst0 rst1 rst2 rst3
++ aux0 aux1 aux2 aux3 aux4 aux5 aux6 aux7 aux8 rst0 rst1 rst2 rst3 rst4 rst5
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dvalid vdd vss sar_control
 
 * estimated wiring

@@ -19,7 +19,7 @@ module sar_control (
   output logic [5:0]  fup,
   output logic [5:0]  fdn,
   output logic [8:0]  aux,
-  output logic [3:0]  rst,
+  output logic [5:0]  rst,
   output logic [9:0]  dout,
   output logic        dvalid
 );
@@ -86,7 +86,7 @@ module sar_control (
   logic [2:0]  cup_q, cdn_q;
   logic [14:0] up_q, dn_q;
   logic [5:0]  fup_q, fdn_q;
-  logic [3:0]  rst_q;
+  logic [5:0]  rst_q;
 
   // sequencer
   logic        busy_next, parked_next;
@@ -185,7 +185,7 @@ module sar_control (
       fup_q <= 6'd0;
       fdn_q <= 6'd0;
       aux <= 9'd0;
-      rst_q <= 4'd0;
+      rst_q <= 6'd0;
       dout <= 10'd0;
     end else begin
       busy <= busy_next;
@@ -226,7 +226,7 @@ module sar_control (
 
       if (code_edge) begin
         dout <= cmp_main ? clip_code(code_sum) : clip_code(code_sum - 12'd1);
-        rst_q <= creset_entry(b1);
+        rst_q <= creset_entry({b1, fdn_q[0], fdn_q[1], fdn_q[2]});
         aux <= 9'd0;
       end
 
@@ -237,7 +237,7 @@ module sar_control (
         dn_q <= 15'd0;
         fup_q <= 6'd0;
         fdn_q <= 6'd0;
-        rst_q <= 4'd0;
+        rst_q <= 6'd0;
       end
     end
   end
@@ -265,6 +265,6 @@ module sar_control (
   assign dn     = dn_q & {15{array_enable}};
   assign fup    = fup_q & {6{array_enable}};
   assign fdn    = fdn_q & {6{array_enable}};
-  assign rst    = rst_q & {4{reset_window}};
+  assign rst    = rst_q & {6{reset_window}};
 
 endmodule

@@ -1,14 +1,14 @@
 `timescale 1ns/1ps
 
 // The Icarus shim of d_cosim passes each port as one 32-bit word and hangs on
-// wider ones, so the 77 outputs leave in five vectors. Bit 0 of each vector is
+// wider ones, so the 79 outputs leave in five vectors. Bit 0 of each vector is
 // the first SPICE node.
 module sar_control_cosim (
   input  logic [0:12] pins,
   output logic [0:10] phase,
   output logic [0:29] msb,
   output logic [0:11] fine,
-  output logic [0:12] banks,
+  output logic [0:14] banks,
   output logic [0:10] code
 );
 
@@ -16,7 +16,7 @@ module sar_control_cosim (
   logic [14:0] up, dn;
   logic [5:0]  fup, fdn;
   logic [8:0]  aux;
-  logic [3:0]  rst;
+  logic [5:0]  rst;
   logic [9:0]  dout;
 
   sar_control logic_core (
@@ -65,7 +65,7 @@ module sar_control_cosim (
     assign banks[k] = aux[k];
   end
 
-  for (genvar k = 0; k < 4; k++) begin : reset_bits
+  for (genvar k = 0; k < 6; k++) begin : reset_bits
     assign banks[9 + k] = rst[k];
   end
 

@@ -7,6 +7,9 @@ import numpy as np
 from . import measure
 
 BITS = [f"v(dout{bit})" for bit in range(10)]
+# The arrays' return and C_reset of one conversion are refilled from vref in the track phase of the next, by
+# c2. The charge window of a conversion therefore runs from its own c2 to the next one's.
+CHARGE_LAG_CYCLES = 2
 
 
 def conversions(table, skip):
@@ -48,21 +51,24 @@ def conversions(table, skip):
             raise measure.MeasureError(f"the conversion sampled at {sample:.4g} s lacks a fine phase, a start or a following start")
         rows.append({
             "code": int(word),
+            "sample": float(sample),
             "vin": float(measure.value_at(time, vin, sample)[0]),
             "residue": float(measure.value_at(time, residue, first[0] + period / 2)[0]),
-            "charge": -measure.charge(time, current, start[-1], stop[0]),
+            "charge": -measure.charge(time, current, start[-1] + CHARGE_LAG_CYCLES * period, stop[0] + CHARGE_LAG_CYCLES * period),
         })
     return rows
 
 
-def figures(rows):
+def figures(rows, extra=()):
+    """Static errors of the DC inputs, with the hand-over residue and the charge from vref over those and the extra conversions."""
     volts = np.array([row["vin"] for row in rows])
     words = np.array([row["code"] for row in rows])
     found = measure.static_errors(volts, words)
     lsb = min(found["lsb_mv"], 2.34)
     found["max_error_lsb"] *= found["lsb_mv"] / lsb
-    residue, _ = measure.worst_magnitude([row["residue"] for row in rows])
-    charges = np.array([row["charge"] for row in rows])
+    every = list(rows) + list(extra)
+    residue, _ = measure.worst_magnitude([row["residue"] for row in every])
+    charges = np.array([row["charge"] for row in every])
     spread, _, _ = measure.spread(charges)
     found |= {
         "handover_residue_mv": abs(residue) * 1e3,
@@ -70,17 +76,20 @@ def figures(rows):
         "vref_charge_spread_fc": spread * 1e15,
         "conversions": len(rows),
     }
-    return found | measure.code_figures(rows)
+    return found | measure.code_figures(every)
 
 
 def main(argv=None):
-    options = measure.table_parser(__doc__, "dc.txt", 8).parse_args(argv)
+    parser = measure.table_parser(__doc__, "dc.txt", 8)
+    parser.add_argument("--extra", type=int, default=0, help="conversions after the DC inputs that count for the charge only")
+    options = parser.parse_args(argv)
 
     def measured():
         rows = conversions(measure.read_table(options.folder / options.table), options.skip)
-        if len(rows) < options.count:
-            raise measure.MeasureError(f"only {len(rows)} conversions after the warm-up, {options.count} wanted")
-        return figures(rows[:options.count])
+        wanted = options.count + options.extra
+        if len(rows) < wanted:
+            raise measure.MeasureError(f"only {len(rows)} conversions after the warm-up, {wanted} wanted")
+        return figures(rows[:options.count], rows[options.count:wanted])
 
     return measure.report(measured)
 

@@ -5,7 +5,7 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ["sampler", "comparator", "cdac_main", "cdac_coarse", "reservoir"]
+CELLS = ["sampler", "comparator", "cdac_main", "cdac_coarse", "reservoir", "test_follower"]
 
 
 def spice_options():

@@ -18,7 +18,7 @@ module sar_control_reset_tb;
   logic [14:0] up, dn;
   logic [5:0]  fup, fdn;
   logic [8:0]  aux;
-  logic [3:0]  rst;
+  logic [5:0]  rst;
   logic [9:0]  dout;
 
   sar_control dut (.*);

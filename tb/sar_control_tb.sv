@@ -24,7 +24,7 @@ module sar_control_tb;
   logic [14:0] up, dn;
   logic [5:0]  fup, fdn;
   logic [8:0]  aux;
-  logic [3:0]  rst;
+  logic [5:0]  rst;
   logic [9:0]  dout;
 
   sar_control dut (.*);
@@ -212,7 +212,7 @@ module sar_control_tb;
     compare("fup", fup, fup_e);
     compare("fdn", fdn, fdn_e);
     compare("aux", aux, (phase >= 8 && phase <= 16) ? exact_aux(caux_entry(b1_model), trim_model) : 0);
-    compare("rst", rst, returned ? creset_entry(b1_model) : 4'd0);
+    compare("rst", rst, returned ? creset_entry({b1_model, fine_model[0], fine_model[1], fine_model[2]}) : 6'd0);
     compare("dvalid", dvalid, phase == 17);
     compare("dout", dout, code_model);
   endtask

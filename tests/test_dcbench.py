@@ -7,12 +7,14 @@ PERIOD = 1e-8
 VDD = 1.8
 
 
-def table(codes, volts, residues, charges, path):
-    """A bench table of back-to-back conversions with known codes, inputs, hand-over residues and charges."""
+def table(codes, volts, residues, charges, path, refills=None):
+    """A bench table of back-to-back conversions with known codes, inputs, hand-over residues and charges.
+
+    refills, where given, is the charge of each conversion's reset, drawn in c1 of the conversion after it."""
     steps = 40
     count = len(codes) + 1
-    time = np.arange(count * 18 * steps + steps) * PERIOD / steps
-    cycle = time / PERIOD
+    cycle = np.arange(count * 18 * steps + steps) / steps
+    time = cycle * PERIOD
     within = np.floor(cycle) % 18
     index = np.minimum((cycle // 18).astype(int), count - 1)
     clock = np.where(cycle % 1 < 0.5, VDD, 0.0)
@@ -35,6 +37,9 @@ def table(codes, volts, residues, charges, path):
     # vref source current: one pulse a conversion in c9, negative as the source delivers it
     pulse = np.array([charges[i] if i < len(charges) else 0.0 for i in index]) / PERIOD
     columns["i(vref_source)"] = np.where(within == 9, -pulse, 0.0)
+    if refills is not None:
+        before = np.array([refills[i - 1] if 0 < i <= len(refills) else 0.0 for i in index]) / PERIOD
+        columns["i(vref_source)"] -= np.where(within == 1, before, 0.0)
     names = list(columns)
     rows = np.column_stack([columns[name] for name in names])
     path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{value:.12g}" for value in row) for row in rows) + "\n")
@@ -78,3 +83,26 @@ def test_missing_column_fails(tmp_path):
 def test_main_fails_on_a_missing_table(tmp_path, capsys):
     assert dcbench.main([str(tmp_path)]) == 1
     assert "Error" in capsys.readouterr().err
+
+
+def test_reset_refill_counts_with_its_own_conversion(tmp_path):
+    volts = [0.0, -0.5, 0.0, 0.5]
+    codes = [512, 304, 512, 720]
+    refills = [0.0, 30e-15, 0.0, 10e-15]
+    path = table(codes, volts, [0.0] * 4, [1e-12] * 4, tmp_path / "dc.txt", refills)
+    rows = dcbench.conversions(measure.read_table(path), skip=1)
+    assert [row["charge"] for row in rows] == pytest.approx([1.03e-12, 1e-12, 1.01e-12], rel=1e-3)
+
+
+def test_extra_conversions_count_for_the_charge_alone(tmp_path):
+    volts = [0.0, -0.9, -0.3, 0.3, 0.9, -1.0, -0.8]
+    codes = [512, 137, 387, 637, 887, 95, 179]
+    charges = [1e-12, 1e-12, 1e-12, 1e-12, 1e-12, 1.04e-12, 0.99e-12]
+    rows = dcbench.conversions(measure.read_table(table(codes, volts, [0.0] * 7, charges, tmp_path / "dc.txt")), skip=1)
+    found = dcbench.figures(rows[:4], rows[4:])
+    assert found["conversions"] == 4
+    assert found["vref_charge_spread_fc"] == pytest.approx(50, rel=0.02)
+    assert found["max_error_lsb"] < 0.2
+    assert found["code5"] == 179
+    alone = dcbench.figures(rows[:4])
+    assert alone["vref_charge_spread_fc"] < 1

@@ -1,11 +1,18 @@
 #!/usr/bin/env python3
-"""Fill the C_aux table and the C_reset decoder from a whole-converter simulation in test mode at tt."""
+"""Fill the C_aux table and the C_reset decoder from whole-converter simulations at tt.
+
+The C_aux table flattens the reservoir voltage after the MSB switch over the 16 coarse codes, from a test-mode run.
+The C_reset decoder then flattens the charge that each ordinary conversion draws from vref, from conversions at
+three residues in every coarse window: that charge is taken as linear in the residue within a window, and each
+entry takes up what its window and its first three fine decisions leave below the largest.
+"""
 
 import argparse
 import os
 import subprocess
 import sys
 import tempfile
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -13,13 +20,19 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from sapquell import local, measure, reservoir, tables, trim  # noqa: E402
+from sapquell import conversions, dcbench, local, measure, reservoir, tables, trim  # noqa: E402
 
 PROBE_UNITS = 128
+RESET_PROBE_UNITS = 32
+RESIDUES = (-20, 0, 20)
+PER_RUN = 8
+MSB_NETS = [f"v(xdut.dn{unit})" for unit in range(15)]
+DECISION_NETS = [f"v(xdut.fdn{group})" for group in range(3)]
 
 
 def compile_logic(folder, caux, creset):
     """The logic compiled with its own tables in place of the shipped ones."""
+    folder.mkdir(parents=True, exist_ok=True)
     tables.write("caux", caux, "a probe run", folder)
     tables.write("creset", creset, "a probe run", folder)
     built = folder / "sar_control.vvp"
@@ -28,49 +41,130 @@ def compile_logic(folder, caux, creset):
     return built
 
 
-def fill(folder):
-    zero = compile_logic(folder / "zero", [0] * 16, [0] * 16)
-    probe = compile_logic(folder / "probe", [PROBE_UNITS] * 16, [PROBE_UNITS // 16] * 16)
+def sources(folder, compiled):
+    header, netlist, _ = local.sources(folder, compiled)
+    return header, netlist, compiled
+
+
+def fill_caux(folder, pool):
+    """C_aux entries from the reservoir voltage at the end of c8, and the converter's LSB from the same run."""
+    zero = compile_logic(folder / "zero", [0] * 16, [0] * 128)
+    probe = compile_logic(folder / "probe", [PROBE_UNITS] * 16, [0] * 128)
     nominal = trim.NOMINAL_TRIM
-    os.environ["SPICE_USERINIT_DIR"] = str(folder)
 
     # the first conversion of a run reads high, so each run starts with one that is left out
-    warm = [reservoir.Slot(reservoir.REFERENCE_CODE, nominal, True)]
-    plain, _ = reservoir.simulate(folder / "plain", warm + [reservoir.Slot(code, nominal, True) for code in reservoir.CODES],
-                                  local.sources(folder, zero))
-    probed, _ = reservoir.simulate(folder / "probed", warm + [reservoir.Slot(code, nominal, True) for code in (0, 15)],
-                                   local.sources(folder, probe))
-    plain, probed = plain[1:], probed[1:]
+    warm = [reservoir.Slot(reservoir.REFERENCE_CODE, nominal, False)]
+    plain = pool.submit(reservoir.simulate, folder / "plain", warm + [reservoir.Slot(code, nominal, False) for code in reservoir.CODES],
+                        sources(folder, zero))
+    probed = pool.submit(reservoir.simulate, folder / "probed", warm + [reservoir.Slot(code, nominal, False) for code in (0, 15)],
+                         sources(folder, probe))
+    plain, probed = plain.result()[0][1:], probed.result()[0][1:]
 
-    aux_unit = np.mean([(probed[index]["c8"] - plain[code]["c8"]) / PROBE_UNITS for index, code in enumerate((0, 15))])
-    reset_unit = np.mean([(probed[index]["c17"] - plain[code]["c17"]) / (PROBE_UNITS // 16) for index, code in enumerate((0, 15))])
-    if not (aux_unit < 0 and reset_unit < 0):
-        raise measure.MeasureError(f"a bank unit raised vres ({aux_unit:.3g} V, {reset_unit:.3g} V)")
-
+    unit = np.mean([(probed[index]["c8"] - plain[code]["c8"]) / PROBE_UNITS for index, code in enumerate((0, 15))])
+    if not unit < 0:
+        raise measure.MeasureError(f"a C_aux unit raised vres by {unit:.3g} V")
     at_c8 = np.array([row["c8"] for row in plain])
-    at_c17 = np.array([row["c17"] for row in plain])
-    caux = np.rint((at_c8 - at_c8.min()) / -aux_unit).astype(int)
-    creset = np.rint((at_c17 - at_c17.min()) / -reset_unit).astype(int)
-    clipped = int(np.sum(creset > 15))
-    creset = np.minimum(creset, 15)
-    return caux, creset, {"aux_unit_uv": aux_unit * 1e6, "reset_unit_uv": reset_unit * 1e6,
-                          "spread_c8_mv": np.ptp(at_c8) * 1e3, "spread_c17_mv": np.ptp(at_c17) * 1e3, "creset_clipped": clipped}
+    caux = np.rint((at_c8 - at_c8.min()) / -unit).astype(int)
+    return caux, reservoir.converter_lsb(plain, 1.2), {"aux_unit_uv": unit * 1e6, "spread_c8_mv": np.ptp(at_c8) * 1e3}
+
+
+def window_inputs(lsb):
+    """Inputs at each residue of every coarse window, with the window they aim at."""
+    aims = [(window, residue) for window in range(16) for residue in RESIDUES]
+    return aims, [(64 * window + 32 + residue + 0.5 - 512) * lsb for window, residue in aims]
+
+
+def states(table, rows):
+    """B1 and the first three fine decisions of each measured conversion, read half a cycle before the fine search ends."""
+    time = measure.column(table, "time")
+    half = float(np.max(measure.column(table, "v(clk)"))) / 2
+    ends = measure.crossings(time, measure.column(table, "v(xdut.meval)"), half, rising=False)
+    period = float(np.median(np.diff(measure.crossings(time, measure.column(table, "v(clk)"), half, rising=True))))
+    found = []
+    for row in rows:
+        end = ends[ends > row["sample"]]
+        if end.size == 0:
+            raise measure.MeasureError(f"the conversion sampled at {row['sample']:.4g} s has no end of its fine search")
+        when = end[0] - period / 2
+        msb = [measure.value_at(time, measure.column(table, name), when)[0] > half for name in MSB_NETS]
+        decisions = [1 if measure.value_at(time, measure.column(table, name), when)[0] > half else -1 for name in DECISION_NETS]
+        coarse = int(sum(msb))
+        if msb != [unit < coarse for unit in range(15)]:
+            raise measure.MeasureError(f"the MSB units of the conversion at {row['sample']:.4g} s are not a thermometer code")
+        found.append((coarse, decisions))
+    return found
+
+
+def measured(table, skip):
+    rows = dcbench.conversions(table, skip)
+    for row, (coarse, decisions) in zip(rows, states(table, rows)):
+        row |= {"coarse": coarse, "decisions": decisions, "residue": row["code"] - (64 * coarse + 32)}
+    return rows
+
+
+def fill_creset(folder, pool, caux, lsb):
+    plain = compile_logic(folder / "fine", list(caux), [0] * 128)
+    probe = compile_logic(folder / "fine_probe", list(caux), [RESET_PROBE_UNITS] * 128)
+    aims, inputs = window_inputs(lsb)
+    saved = MSB_NETS + DECISION_NETS
+
+    batches = [inputs[first:first + PER_RUN] for first in range(0, len(inputs), PER_RUN)]
+    probe_inputs = inputs[1::2 * len(RESIDUES)][:PER_RUN]
+    runs = [(folder / f"fine{index}", [batch[0]] + batch, plain) for index, batch in enumerate(batches)]
+    runs.append((folder / "fine_probe_run", [probe_inputs[0]] + probe_inputs, probe))
+
+    def one(run, run_inputs, compiled):
+        process = conversions.start(run, run_inputs, sources(folder, compiled), saved)
+        table, seconds = conversions.finish(run, process)
+        return measured(table, 1), seconds
+
+    results = list(pool.map(lambda job: one(*job), runs))
+    rows = [row for found, _ in results[:-1] for row in found]
+    clipped_codes = sum(row["code"] in (0, 1023) for row in rows)
+    probed = results[-1][0]
+    if len(rows) != len(inputs) or len(probed) != len(probe_inputs):
+        raise measure.MeasureError("a run converted fewer inputs than it was given")
+
+    plain_charge = {round(row["vin"], 5): row["charge"] for row in rows}
+    steps = [row["charge"] - plain_charge[round(row["vin"], 5)] for row in probed if round(row["vin"], 5) in plain_charge]
+    if len(steps) < 2:
+        raise measure.MeasureError("too few probe conversions match a plain one")
+    unit = float(np.mean(steps)) / RESET_PROBE_UNITS
+    if not unit > 0:
+        raise measure.MeasureError(f"a C_reset unit drew {unit * 1e15:.3g} fC from vref")
+    missed = sum(row["coarse"] != window for row, (window, _) in zip(rows, aims))
+    # a clipped code hides the residue, so it can't place its charge
+    entries, fits = tables.reset_decoder([row for row in rows if row["code"] not in (0, 1023)], unit)
+    clipped = int(np.sum(entries > 63))
+    found = {"reset_unit_fc": unit * 1e15, "creset_clipped": clipped, "windows_missed": missed, "clipped_codes": clipped_codes,
+             "charge_fit_error_fc": max(error for _, _, error in fits.values()) * 1e15,
+             "plain_charge_spread_fc": np.ptp([row["charge"] for row in rows]) * 1e15,
+             "cpu_seconds": sum(seconds for _, seconds in results)}
+    return np.minimum(entries, 63), found
+
+
+def fill(folder, jobs):
+    folder.mkdir(parents=True, exist_ok=True)
+    os.environ["SPICE_USERINIT_DIR"] = str(folder)
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        caux, lsb, found = fill_caux(folder, pool)
+        creset, more = fill_creset(folder, pool, caux, lsb)
+    return caux, creset, found | {"lsb_mv": lsb * 1e3} | more
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--folder", type=Path, help="run folder (default: a temporary one)")
+    parser.add_argument("--jobs", type=int, default=4, help="simulations at once")
     options = parser.parse_args(argv)
     with tempfile.TemporaryDirectory(prefix="fill_table_") as scratch:
         folder = (options.folder or Path(scratch)).resolve()
-        for name in ("zero", "probe"):
-            (folder / name).mkdir(parents=True, exist_ok=True)
         try:
-            caux, creset, found = fill(folder)
+            caux, creset, found = fill(folder, options.jobs)
         except (measure.MeasureError, subprocess.CalledProcessError) as error:
             print(f"Error: {error}", file=sys.stderr)
             return 1
-    source = "the test-mode run of the whole converter at tt (make tables)"
+    source = "the whole converter at tt (make tables)"
     tables.write("caux", caux, source)
     tables.write("creset", creset, source)
     print("\n".join(measure.figure_lines(found)))
