@@ -52,8 +52,18 @@ def creset_address(coarse, decisions):
     return address
 
 
-def reset_decoder(rows, unit):
-    """C_reset entries from the charge that conversions with no C_reset draw from vref, and the charge of one unit.
+def nearest_entry(target, weights):
+    """The bank code whose bits, each with its own measured weight (least significant first), come nearest to target."""
+    weights = np.asarray(weights, float)
+    if weights.size == 0 or not np.all(np.isfinite(weights)) or not np.all(weights > 0):
+        raise MeasureError(f"bank bit weights must be positive numbers, not {weights}")
+    codes = np.arange(1 << weights.size)
+    sums = ((codes[:, None] >> np.arange(weights.size)) & 1) @ weights
+    return int(codes[np.argmin(np.abs(sums - target))])
+
+
+def reset_decoder(rows, weights):
+    """C_reset entries from the charge that conversions with no C_reset draw from vref, and the charge of each bank bit.
 
     Each row holds a conversion's coarse code, its residue (its code less the middle of its window) and its charge.
     Within a window the charge is fitted as a line in the residue, each address takes the middle of the residues
@@ -73,7 +83,7 @@ def reset_decoder(rows, unit):
         middle = 16 * decisions[0] + 16 * decisions[1] + 8 * decisions[2] - 0.5
         offset, slope, _ = fits[window]
         charges[address] = offset + slope * middle
-    entries = np.rint((charges.max() - charges) / unit).astype(int)
+    entries = np.array([nearest_entry(charges.max() - charge, weights) for charge in charges])
     return entries, fits
 
 

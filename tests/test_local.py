@@ -1,4 +1,7 @@
+import pytest
+
 from sapquell import local
+from sapquell.measure import MeasureError
 
 
 def test_sources_carry_the_signoff_options(tmp_path):
@@ -8,3 +11,21 @@ def test_sources_carry_the_signoff_options(tmp_path):
     assert "klu" in local.spice_options().split()
     assert "comparator.sp" in netlist.read_text()
     assert compiled == tmp_path / "logic.vvp"
+
+
+def test_drawn_cell_takes_its_extraction(tmp_path, monkeypatch):
+    monkeypatch.setattr(local, "configuration", lambda: {"cell": [{"name": "reservoir", "layout": "build/layout/reservoir.gds"}]})
+    monkeypatch.setattr(local, "EXTRACTED", tmp_path)
+    (tmp_path / "reservoir.spice").write_text("* extracted\n")
+    header, netlist, _ = local.sources(tmp_path, tmp_path / "logic.vvp")
+    text = netlist.read_text()
+    assert str(tmp_path / "reservoir.spice") in text
+    assert "circuit/reservoir.sp" not in text
+    assert "circuit/sampler.sp" in text
+
+
+def test_drawn_cell_without_extraction_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(local, "configuration", lambda: {"cell": [{"name": "reservoir", "layout": "build/layout/reservoir.gds"}]})
+    monkeypatch.setattr(local, "EXTRACTED", tmp_path / "none")
+    with pytest.raises(MeasureError):
+        local.sources(tmp_path, tmp_path / "logic.vvp")

@@ -59,9 +59,9 @@ def charge_rows(offsets, slopes):
 
 def test_decoder_takes_up_a_known_residue_charge():
     unit = 3e-15
-    slopes = [0.2e-15 * (15 - 2 * window) for window in range(16)]
-    offsets = [2e-12 + 1e-15 * (window - 7.5) ** 2 for window in range(16)]
-    entries, fits = tables.reset_decoder(charge_rows(offsets, slopes), unit)
+    slopes = [0.05e-15 * (15 - 2 * window) for window in range(16)]
+    offsets = [2e-12 + 0.3e-15 * (window - 7.5) ** 2 for window in range(16)]
+    entries, fits = tables.reset_decoder(charge_rows(offsets, slopes), [unit * 2 ** bit for bit in range(6)])
     totals = []
     for address in range(128):
         window, decisions = address >> 3, [1 if address >> bit & 1 else -1 for bit in (2, 1, 0)]
@@ -78,11 +78,30 @@ def test_decoder_takes_up_a_known_residue_charge():
 def test_decoder_follows_the_sign_of_the_slope():
     unit = 3e-15
     slopes = [-0.2e-15 * (15 - 2 * window) for window in range(16)]
-    entries, _ = tables.reset_decoder(charge_rows([2e-12] * 16, slopes), unit)
+    entries, _ = tables.reset_decoder(charge_rows([2e-12] * 16, slopes), [unit * 2 ** bit for bit in range(6)])
     assert entries[tables.creset_address(0, (1, 1, 1))] > entries[tables.creset_address(0, (-1, -1, -1))]
 
 
 def test_decoder_refuses_a_window_with_one_residue():
     rows = [row for row in charge_rows([2e-12] * 16, [0.0] * 16) if not (row["coarse"] == 9 and row["residue"] != 0)]
     with pytest.raises(MeasureError):
-        tables.reset_decoder(rows, 3e-15)
+        tables.reset_decoder(rows, [3e-15 * 2 ** bit for bit in range(6)])
+
+
+def test_nearest_entry_uses_each_bit_weight():
+    binary = [1.0, 2.0, 4.0, 8.0]
+    assert tables.nearest_entry(5.2, binary) == 5
+    assert tables.nearest_entry(100.0, binary) == 15
+    # a heavy least significant bit makes 3 units come from bit 1 and bit 0 rather than bits 0 and 1 of 2 + 1
+    heavy = [1.9, 2.3, 4.5, 8.4]
+    assert tables.nearest_entry(1.9, heavy) == 1
+    assert tables.nearest_entry(2.2, heavy) == 2
+    assert tables.nearest_entry(4.3, heavy) == 3
+    assert tables.nearest_entry(-1.0, heavy) == 0
+
+
+def test_nearest_entry_refuses_a_bad_weight():
+    with pytest.raises(MeasureError):
+        tables.nearest_entry(1.0, [1.0, 0.0])
+    with pytest.raises(MeasureError):
+        tables.nearest_entry(1.0, [])

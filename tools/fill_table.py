@@ -22,8 +22,8 @@ sys.path.insert(0, str(ROOT))
 
 from sapquell import conversions, dcbench, local, measure, reservoir, tables, trim  # noqa: E402
 
-PROBE_UNITS = 128
-RESET_PROBE_UNITS = 32
+AUX_BITS = 9
+RESET_BITS = 6
 RESIDUES = (-20, 0, 20)
 PER_RUN = 8
 MSB_NETS = [f"v(xdut.dn{unit})" for unit in range(15)]
@@ -47,25 +47,28 @@ def sources(folder, compiled):
 
 
 def fill_caux(folder, pool):
-    """C_aux entries from the reservoir voltage at the end of c8, and the converter's LSB from the same run."""
+    """C_aux entries from the reservoir voltage at the end of c8, and the converter's LSB from the same run.
+
+    The bank's bits carry wiring that does not scale with their units, so each bit's drop is measured on its own
+    (codes 0 to 8 of the probe run join one bit each) and every entry is the code whose bits come nearest."""
     zero = compile_logic(folder / "zero", [0] * 16, [0] * 128)
-    probe = compile_logic(folder / "probe", [PROBE_UNITS] * 16, [0] * 128)
+    probe = compile_logic(folder / "probe", [1 << code if code < AUX_BITS else 0 for code in range(16)], [0] * 128)
     nominal = trim.NOMINAL_TRIM
 
     # the first conversion of a run reads high, so each run starts with one that is left out
     warm = [reservoir.Slot(reservoir.REFERENCE_CODE, nominal, False)]
     plain = pool.submit(reservoir.simulate, folder / "plain", warm + [reservoir.Slot(code, nominal, False) for code in reservoir.CODES],
                         sources(folder, zero))
-    probed = pool.submit(reservoir.simulate, folder / "probed", warm + [reservoir.Slot(code, nominal, False) for code in (0, 15)],
+    probed = pool.submit(reservoir.simulate, folder / "probed", warm + [reservoir.Slot(code, nominal, False) for code in range(AUX_BITS)],
                          sources(folder, probe))
     plain, probed = plain.result()[0][1:], probed.result()[0][1:]
 
-    unit = np.mean([(probed[index]["c8"] - plain[code]["c8"]) / PROBE_UNITS for index, code in enumerate((0, 15))])
-    if not unit < 0:
-        raise measure.MeasureError(f"a C_aux unit raised vres by {unit:.3g} V")
+    weights = [plain[bit]["c8"] - probed[bit]["c8"] for bit in range(AUX_BITS)]
     at_c8 = np.array([row["c8"] for row in plain])
-    caux = np.rint((at_c8 - at_c8.min()) / -unit).astype(int)
-    return caux, reservoir.converter_lsb(plain, 1.2), {"aux_unit_uv": unit * 1e6, "spread_c8_mv": np.ptp(at_c8) * 1e3}
+    caux = [tables.nearest_entry(drop, weights) for drop in at_c8 - at_c8.min()]
+    found = {"spread_c8_mv": np.ptp(at_c8) * 1e3}
+    found |= {f"aux_bit{bit}_uv": weight * 1e6 for bit, weight in enumerate(weights)}
+    return caux, reservoir.converter_lsb(plain, 1.2), found
 
 
 def window_inputs(lsb):
@@ -104,12 +107,13 @@ def measured(table, skip):
 
 def fill_creset(folder, pool, caux, lsb):
     plain = compile_logic(folder / "fine", list(caux), [0] * 128)
-    probe = compile_logic(folder / "fine_probe", list(caux), [RESET_PROBE_UNITS] * 128)
+    # the probe table joins one C_reset bit a window, bit B1 mod 6
+    probe = compile_logic(folder / "fine_probe", list(caux), [1 << ((address >> 3) % RESET_BITS) for address in range(128)])
     aims, inputs = window_inputs(lsb)
     saved = MSB_NETS + DECISION_NETS
 
     batches = [inputs[first:first + PER_RUN] for first in range(0, len(inputs), PER_RUN)]
-    probe_inputs = inputs[1::2 * len(RESIDUES)][:PER_RUN]
+    probe_inputs = [inputs[aims.index((window, 0))] for window in range(PER_RUN)]
     runs = [(folder / f"fine{index}", [batch[0]] + batch, plain) for index, batch in enumerate(batches)]
     runs.append((folder / "fine_probe_run", [probe_inputs[0]] + probe_inputs, probe))
 
@@ -126,21 +130,23 @@ def fill_creset(folder, pool, caux, lsb):
         raise measure.MeasureError("a run converted fewer inputs than it was given")
 
     plain_charge = {round(row["vin"], 5): row["charge"] for row in rows}
-    steps = [row["charge"] - plain_charge[round(row["vin"], 5)] for row in probed if round(row["vin"], 5) in plain_charge]
-    if len(steps) < 2:
-        raise measure.MeasureError("too few probe conversions match a plain one")
-    unit = float(np.mean(steps)) / RESET_PROBE_UNITS
-    if not unit > 0:
-        raise measure.MeasureError(f"a C_reset unit drew {unit * 1e15:.3g} fC from vref")
+    steps = {bit: [] for bit in range(RESET_BITS)}
+    for row in probed:
+        if round(row["vin"], 5) in plain_charge:
+            steps[row["coarse"] % RESET_BITS].append(row["charge"] - plain_charge[round(row["vin"], 5)])
+    if not all(steps.values()):
+        raise measure.MeasureError(f"no probe conversion measured C_reset bits {[bit for bit, found in steps.items() if not found]}")
+    weights = [float(np.mean(steps[bit])) for bit in range(RESET_BITS)]
     missed = sum(row["coarse"] != window for row, (window, _) in zip(rows, aims))
     # a clipped code hides the residue, so it can't place its charge
-    entries, fits = tables.reset_decoder([row for row in rows if row["code"] not in (0, 1023)], unit)
-    clipped = int(np.sum(entries > 63))
-    found = {"reset_unit_fc": unit * 1e15, "creset_clipped": clipped, "windows_missed": missed, "clipped_codes": clipped_codes,
+    entries, fits = tables.reset_decoder([row for row in rows if row["code"] not in (0, 1023)], weights)
+    saturated = int(np.sum(entries == (1 << RESET_BITS) - 1))
+    found = {f"reset_bit{bit}_fc": weight * 1e15 for bit, weight in enumerate(weights)}
+    found |= {"creset_saturated": saturated, "windows_missed": missed, "clipped_codes": clipped_codes,
              "charge_fit_error_fc": max(error for _, _, error in fits.values()) * 1e15,
              "plain_charge_spread_fc": np.ptp([row["charge"] for row in rows]) * 1e15,
              "cpu_seconds": sum(seconds for _, seconds in results)}
-    return np.minimum(entries, 63), found
+    return entries, found
 
 
 def fill(folder, jobs):
