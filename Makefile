@@ -5,9 +5,9 @@ IVERILOG := iverilog -g2012
 RTL := rtl/sar_control.sv rtl/caux_table.svh rtl/creset_table.svh
 PORT_NAMES := --rename test_code=tc --rename cmp_main=cmpm --rename cmp_coarse=cmpc
 
-.PHONY: build cosim synth logic-test
+.PHONY: build cosim synth logic-test layout
 
-build: cosim synth logic-test
+build: cosim synth logic-test layout
 
 # logic in d_cosim
 cosim: build/cosim/sar_control.vvp
@@ -43,14 +43,24 @@ logic-test: $(RTL) tb/sar_control_tb.sv tb/sar_control_reset_tb.sv tb/tables/cau
 	grep -qx "failures = 0" build/logic/sar_control_tables_tb.log
 	grep -qx "unknown_outputs = 0" build/logic/sar_control_reset_tb.log
 
+# drawn reservoir core, and its picture for the documents
+layout: build/layout/reservoir.gds
+
+build/layout/reservoir.gds: layout/reservoir.py
+	PDK_ROOT=$(PDK_ROOT) python3 layout/reservoir.py --output $@
+
+doc/reservoir_layout.png: build/layout/reservoir.gds layout/picture.py
+	PDK_ROOT=$(PDK_ROOT) klayout -zz -r layout/picture.py -rd gds=$< -rd png=$@
+
 # place and route of the logic at the slow and fast corners
 .PHONY: flow
 flow:
 	flow/run_flow.sh
 
-# C_aux table and C_reset decoder from a test-mode run at tt (rewrites rtl/*_table.svh)
+# C_aux table and C_reset decoder from whole-converter runs at tt, on the extracted reservoir (rewrites rtl/*_table.svh)
 .PHONY: tables
-tables:
+tables: layout
+	signoff extract signoff/sapquell.toml reservoir
 	python3 tools/fill_table.py
 
 # a ramp converted at tt, with its plot

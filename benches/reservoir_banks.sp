@@ -39,11 +39,11 @@ rpin3 vres_test3 0 1g
 
 * code 0 with C_reset 15 later, code 255, code 511
 xzero vres0 vref0 ref_on vss vss vss vss vss vss vss vss vss rst rst rst rst
-+ vss vres_test0 vdd vss reservoir
++ vss vss vdd vss reservoir
 xmid vres1 vref1 ref_on aux aux aux aux aux aux aux aux vss vss vss vss vss
-+ vss vres_test1 vdd vss reservoir
++ vss vss vdd vss reservoir
 xfull vres2 vref2 ref_on aux aux aux aux aux aux aux aux aux vss vss vss vss
-+ vss vres_test2 vdd vss reservoir
++ vss vss vdd vss reservoir
 
 * idle copy for the capacitance on vres, biased through 10 Mohm
 vref3 vref3 0 1.2
@@ -51,7 +51,7 @@ vbias vbias 0 1.2
 rbias vbias vres3 10meg
 iprobe 0 vres3 dc 0 ac 1
 xidle vres3 vref3 vss vss vss vss vss vss vss vss vss vss vss vss vss vss
-+ vss vres_test3 vdd vss reservoir
++ vss vss vdd vss reservoir
 
 .control
 set num_threads=1

@@ -2,7 +2,7 @@ reservoir hand-over settling from a 30 mV drop
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../circuit/reservoir.sp
-.param vdd=1.8
+.param vdd=1.8 vref=1.2
 .option noinit
 .param edge=100p
 .param t_release=5n
@@ -12,20 +12,20 @@ reservoir hand-over settling from a 30 mV drop
 * supplies and reference
 vsupply vdd 0 {vdd}
 vground vss 0 0
-vsource vref_source 0 1.2
+vsource vref_source 0 {vref}
 rsource vref_source vref_mid 100
 lsource vref_mid vref 1n
 
 * logic: ref_on drops at c4, C_aux code 320 joins at c8, ref_on returns at c9
-vref_on ref_on 0 pwl 0 {vdd} {t_release} {vdd} {t_release+edge} 0
-+ {t_handover} 0 {t_handover+edge} {vdd}
-vaux_high aux_high 0 pwl 0 0 {t_join} 0 {t_join+edge} {vdd}
-
-* the pin is open in normal operation
-rpin vres_test 0 1g
+* The pins are driven by kit inverters, as the control drives them, so the sources are inverted.
+vref_off ref_off 0 pwl 0 0 {t_release} 0 {t_release+edge} {vdd}
++ {t_handover} {vdd} {t_handover+edge} 0
+vaux_low aux_low 0 pwl 0 {vdd} {t_join} {vdd} {t_join+edge} 0
+xref_driver ref_off vss vss vdd vdd ref_on sky130_fd_sc_hd__inv_2
+xaux_driver aux_low vss vss vdd vdd aux_high sky130_fd_sc_hd__inv_2
 
 xdut vres vref ref_on vss vss vss vss vss vss aux_high vss aux_high vss vss vss vss
-+ vss vres_test vdd vss reservoir
++ vss vss vdd vss reservoir
 
 .control
 set num_threads=1
@@ -49,5 +49,6 @@ print release_step_mv
 print handover_step_mv
 print settle_residue_mv
 print settle_source_residue_mv
+shell $ROOT/tools/ngspice_cpu.sh
 .endc
 .end

@@ -23,7 +23,7 @@ xcap top vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={units} mult={units} $ unit co
 .ends reservoir_bit
 
 .subckt reservoir vres vref ref_on aux0 aux1 aux2 aux3 aux4 aux5 aux6 aux7 aux8 rst0 rst1 rst2 rst3
-+ test_en vres_test vdd vss
++ rst4 rst5 vdd vss
 
 * C_ref
 * Forty equal plates of 19.85 um make 32.0 pF at tt. Plates near the 20 um limit keep the edge
@@ -73,23 +73,13 @@ xaux7 vres aux7 vdd vss reservoir_bit units=128 wjoin=0.5 fingers=8 area=0.07 pe
 xaux8 vres aux8 vdd vss reservoir_bit units=256 wjoin=0.5 fingers=16 area=0.07 perimeter=0.78 $ sixteen fingers
 
 * C_reset bank
+* Six bits take up the reset profile over B1 and the charge of the fine search, which follows B1 and
+* the residue at the first fine decision, around a fixed offset.
 xrst0 vres rst0 vdd vss reservoir_bit units=1 $ minimum switch
 xrst1 vres rst1 vdd vss reservoir_bit units=2 $ minimum switch
 xrst2 vres rst2 vdd vss reservoir_bit units=4 $ minimum switch
 xrst3 vres rst3 vdd vss reservoir_bit units=8 $ minimum switch, 1 ns at ss_cold
+xrst4 vres rst4 vdd vss reservoir_bit units=16 wjoin=0.5 fingers=1 area=0.145 perimeter=1.58 $ as aux4
+xrst5 vres rst5 vdd vss reservoir_bit units=32 wjoin=0.5 fingers=2 area=0.07 perimeter=0.78 $ as aux5
 
-* test follower
-* The supply is switched at the drain, so the bias current sees no switch resistance on its way to
-* the pin and the gate on vres stays clear of any switch charge.
-xtestbuf test_en vss vss vdd vdd header_gate sky130_fd_sc_hd__inv_1 $ static control
-xheader follower_drain header_gate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 0.1 V at 50 uA, leaves the follower saturated
-* The body is an isolated p-well in deep n-well tied to the source, because body effect would cut
-* the follower gain to about 0.83.
-xfollower follower_drain vres vres_test vres_test sky130_fd_pr__nfet_01v8 w=10 l=4 m=2
-+ ad=1.4 as=2.9 pd=10.28 ps=20.58 $ long channel for a gain error near 0.3%
-
-* estimated wiring
-cwire_vres vres vss 150f $ estimated, C_ref straps and routing to the switches
-cwire_vref vref vss 100f $ estimated, routing and the switch n-well
 .ends reservoir
