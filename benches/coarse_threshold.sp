@@ -19,12 +19,12 @@ sapquell coarse-threshold bench: coarse and main array thresholds at -448, 256 a
 .param tlead={2*tclk} tconv={12*tclk} tcq=0.3n edge=100p
 .func at(n, k) {tlead+n*tconv+k*tclk+tcq}
 
-* inputs three apiece, 55 mv apart, about the thresholds of -448, 256 and 448 lsb as they lay before the
-* comparators were joined only while deciding. At -448 and 448 lsb the zero crossings now lie up to 31 mv
-* beyond the outermost input, where the fitted line is extended. The coarse difference
-* is read in the low half of c7 (-448, 448) or c5 (256), where the coarse comparator decides on that threshold,
-* and the main difference in the low half of c10, where the first fine decision falls, before any fine bit moves
-.param outer=1.055 inner=0.6 apart=0.055
+* inputs three apiece, 35 mv apart, centred on the converter's thresholds at -448, 256 and 448 lsb at tt
+* (-1.064, 0.608 and 1.064 v), so that the crossings of both arrays lie between the outer inputs at every corner.
+* The coarse difference is read in the low half of c7 (-448, 448) or c5 (256), where the coarse comparator
+* decides on that threshold, and the main difference in the low half of c10, where the first fine decision
+* falls, before any fine bit moves
+.param outer=1.064 inner=0.608 apart=0.035
 .param v0={-outer+apart} v1={-outer} v2={-outer-apart}
 .param v3={inner-apart} v4={inner} v5={inner+apart}
 .param v6={outer-apart} v7={outer} v8={outer+apart}
@@ -128,7 +128,7 @@ xmain topp topn vinp vinn vres vref trk
 xcoarse ctopp ctopn vinp vinn vres trk cup0 cup1 cup2 cdn0 cdn1 cdn2 vdd vss cdac_coarse
 
 xreservoir vres vref ref_on vss vss vss vss vss vss vss vss vss vss vss vss vss
-+ vss vres_test vdd vss reservoir
++ vss vss vdd vss reservoir
 
 * comparators with their clocks held high, in reset, for their input capacitance, joined to their top plates
 * as the logic joins them: the coarse one in c4 to c7 and the main one from c10

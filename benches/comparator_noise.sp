@@ -3,6 +3,9 @@ comparator noise estimate from the linearised integration phase, and input capac
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../circuit/comparator.sp
 
+* KLU, which the configuration selects, has no noise analysis
+.option sparse
+
 .param vdd=1.8 vcm=0.53 period=27.8n
 
 vsupply vdd 0 {vdd}
@@ -114,5 +117,6 @@ let cin_reset_coarse_ff = -1e15*imag(i(vcapc))/(2*pi*1e6)
 let cin_integration_main_ff = -1e15*imag(i(vintm))/(2*pi*1e6)
 let cin_integration_coarse_ff = -1e15*imag(i(vintc))/(2*pi*1e6)
 print cin_reset_main_ff cin_integration_main_ff cin_reset_coarse_ff cin_integration_coarse_ff
+shell $ROOT/tools/ngspice_cpu.sh
 .endc
 .end

@@ -22,27 +22,28 @@ vtc2 tc2 0 0
 vtc3 tc3 0 0
 
 * warm-up, eight DC inputs, both ends of coarse window 1 for the charge from vref, and a last one
-* Three inputs were placed 1 mv beyond the coarse thresholds at -320, 256 and 448 lsb that the coarse bench
-* measured at tt before the comparators were joined to their top plates only while deciding.
+* Three inputs lie 1 mv beyond the coarse thresholds at -448, 256 and 448 lsb that the coarse bench measured at
+* tt (-1.0608, 0.6066 and 1.0609 v), where a coarse decision upset by offset must be taken up by the redundant
+* fine steps.
 vinp inp 0 pwl(
 + 0 {vcm+(0)/2} {10*tclk} {vcm+(0)/2} {10*tclk+1n} {vcm+(-1.14)/2}
-+ {28*tclk} {vcm+(-1.14)/2} {28*tclk+1n} {vcm+(-0.776)/2}
-+ {46*tclk} {vcm+(-0.776)/2} {46*tclk+1n} {vcm+(-0.42)/2}
-+ {64*tclk} {vcm+(-0.42)/2} {64*tclk+1n} {vcm+(-0.05)/2} {82*tclk} {vcm+(-0.05)/2} {82*tclk+1n} {vcm+(0.31)/2}
-+ {100*tclk} {vcm+(0.31)/2} {100*tclk+1n} {vcm+(0.6222)/2}
-+ {118*tclk} {vcm+(0.6222)/2} {118*tclk+1n} {vcm+(1.0859)/2}
-+ {136*tclk} {vcm+(1.0859)/2} {136*tclk+1n} {vcm+(1.14)/2}
++ {28*tclk} {vcm+(-1.14)/2} {28*tclk+1n} {vcm+(-1.0618)/2}
++ {46*tclk} {vcm+(-1.0618)/2} {46*tclk+1n} {vcm+(-0.55)/2}
++ {64*tclk} {vcm+(-0.55)/2} {64*tclk+1n} {vcm+(-0.05)/2} {82*tclk} {vcm+(-0.05)/2} {82*tclk+1n} {vcm+(0.31)/2}
++ {100*tclk} {vcm+(0.31)/2} {100*tclk+1n} {vcm+(0.6076)/2}
++ {118*tclk} {vcm+(0.6076)/2} {118*tclk+1n} {vcm+(1.0619)/2}
++ {136*tclk} {vcm+(1.0619)/2} {136*tclk+1n} {vcm+(1.14)/2}
 + {154*tclk} {vcm+(1.14)/2} {154*tclk+1n} {vcm+(-1.052)/2}
 + {172*tclk} {vcm+(-1.052)/2} {172*tclk+1n} {vcm+(-0.9192)/2}
 + {190*tclk} {vcm+(-0.9192)/2} {190*tclk+1n} {vcm+(0)/2})
 vinn inn 0 pwl(
 + 0 {vcm-(0)/2} {10*tclk} {vcm-(0)/2} {10*tclk+1n} {vcm-(-1.14)/2}
-+ {28*tclk} {vcm-(-1.14)/2} {28*tclk+1n} {vcm-(-0.776)/2}
-+ {46*tclk} {vcm-(-0.776)/2} {46*tclk+1n} {vcm-(-0.42)/2}
-+ {64*tclk} {vcm-(-0.42)/2} {64*tclk+1n} {vcm-(-0.05)/2} {82*tclk} {vcm-(-0.05)/2} {82*tclk+1n} {vcm-(0.31)/2}
-+ {100*tclk} {vcm-(0.31)/2} {100*tclk+1n} {vcm-(0.6222)/2}
-+ {118*tclk} {vcm-(0.6222)/2} {118*tclk+1n} {vcm-(1.0859)/2}
-+ {136*tclk} {vcm-(1.0859)/2} {136*tclk+1n} {vcm-(1.14)/2}
++ {28*tclk} {vcm-(-1.14)/2} {28*tclk+1n} {vcm-(-1.0618)/2}
++ {46*tclk} {vcm-(-1.0618)/2} {46*tclk+1n} {vcm-(-0.55)/2}
++ {64*tclk} {vcm-(-0.55)/2} {64*tclk+1n} {vcm-(-0.05)/2} {82*tclk} {vcm-(-0.05)/2} {82*tclk+1n} {vcm-(0.31)/2}
++ {100*tclk} {vcm-(0.31)/2} {100*tclk+1n} {vcm-(0.6076)/2}
++ {118*tclk} {vcm-(0.6076)/2} {118*tclk+1n} {vcm-(1.0619)/2}
++ {136*tclk} {vcm-(1.0619)/2} {136*tclk+1n} {vcm-(1.14)/2}
 + {154*tclk} {vcm-(1.14)/2} {154*tclk+1n} {vcm-(-1.052)/2}
 + {172*tclk} {vcm-(-1.052)/2} {172*tclk+1n} {vcm-(-0.9192)/2}
 + {190*tclk} {vcm-(-0.9192)/2} {190*tclk+1n} {vcm-(0)/2})

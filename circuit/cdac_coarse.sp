@@ -43,7 +43,7 @@ xftgb trkd trkdd vss vss vdd vdd ftgb sky130_fd_sc_hd__nand2_1
 xfgb trkd trkdd vss vss vdd vdd fgb sky130_fd_sc_hd__or2_1
 
 * groups of 64, 32 and 16 cu in halves, a quarter of the main array's weights
-* the b halves of group 1 follow the input, as the main array's four b halves do
+* the b halves of group 2 follow the input, as the main array's two b halves do
 
 * group 0
 xcdn0 cdn0 vres pa0 nb0 vdd vss coarse_cell
@@ -54,25 +54,26 @@ xcna0 ctopn na0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=32 mult=32
 xcnb0 ctopn nb0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=32 mult=32
 
 * group 1
-xcdn1 cdn1 vres pa1 nb1 vinn ftg ftgb fgb vdd vss coarse_cell_follow
-xcup1 cup1 vres na1 pb1 vinp ftg ftgb fgb vdd vss coarse_cell_follow
+xcdn1 cdn1 vres pa1 nb1 vdd vss coarse_cell
+xcup1 cup1 vres na1 pb1 vdd vss coarse_cell
 xcpa1 ctopp pa1 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=16 mult=16
 xcpb1 ctopp pb1 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=16 mult=16
 xcna1 ctopn na1 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=16 mult=16
 xcnb1 ctopn nb1 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=16 mult=16
 
 * group 2
-xcdn2 cdn2 vres pa2 nb2 vdd vss coarse_cell
-xcup2 cup2 vres na2 pb2 vdd vss coarse_cell
+xcdn2 cdn2 vres pa2 nb2 vinn ftg ftgb fgb vdd vss coarse_cell_follow
+xcup2 cup2 vres na2 pb2 vinp ftg ftgb fgb vdd vss coarse_cell_follow
 xcpa2 ctopp pa2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=8 mult=8
 xcpb2 ctopp pb2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=8 mult=8
 xcna2 ctopn na2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=8 mult=8
 xcnb2 ctopn nb2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=8 mult=8
 
-* fixed part, one unit short of a quarter of the main top plate
+* fixed part, two units short of a quarter of the main top plate
 * The coarse groups switch from vres while it droops by 6 to 8 mV during the coarse search, and the main
-* segment's weight is set by vref after the hand-over. The missing unit raises the coarse weights by
-* about 0.7% to match.
-xcpf ctopp vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=19 mult=19
-xcnf ctopn vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=19 mult=19
+* segment's weight is set by vref after the hand-over, which one missing unit makes up (about 0.7%). The
+* other unit makes room for the comparator join's series switches, about 2.6 fF a side, which weigh four
+* times as much here as on the main top plate.
+xcpf ctopp vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=18 mult=18
+xcnf ctopn vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=18 mult=18
 .ends cdac_coarse

@@ -156,3 +156,50 @@ missed. The planted fault now restores a whole quarter of fixed coarse capacitan
 error to 1.24% (ss_cold) and 1.29% (ff_hot) against the limit of 0.5% (coarse bench on a patched copy,
 signoff sim, schematic).
 
+
+Reservoir charge taken in the wrong conversion
+----------------------------------------------
+
+The dc bench took the charge from vref between the starts of two tracks. The arrays' return and C_reset of one
+conversion are refilled from vref in the track of the next one, so each window held the reset of the conversion
+before it and the figure mixed two inputs. The charge window now runs from c2 of a conversion to c2 of the next,
+when the refill has settled, so each conversion carries its own hand-over, fine search, return and reset.
+
+C_reset decoder filled from the test mode
+-----------------------------------------
+
+The C_reset decoder was filled from the end of c17 in test mode, where the top plates are shorted in track and
+the fine search runs to its end stop for every code but 7 and 8. In ordinary conversions the MSB halves on vref
+draw 32 C_u (15 - 2 B1) r0 / 2 during the fine search, which the test mode never shows, and the charge per
+conversion spread by 79 fC (CI run of the first cut, tt). The decoder now reads B1 and the first three fine
+decisions and is filled from ordinary conversions at three residues in every coarse window, with the charge taken
+as linear in the residue (largest misfit 0.8 fC). The spread over the ten dc inputs fell to 21.7 fC on the
+schematic and 25.8 fC on the extracted reservoir (dc bench, signoff sim, tt).
+
+Tables filled on the schematic, simulated on the layout
+-------------------------------------------------------
+
+Once the converter's benches simulated the extracted reservoir, the tables filled on the schematic left a
+reservoir spread of 1.51 LSB at tt with the trim at the end of its range, and a spread of the charge from vref of
+125 fC (signoff sim, tt). Every bank unit carries about 0.35 fF of wiring on its switched plate, so C_aux was 15%
+heavier than the schematic, and every bit carries about 2 fF more that does not scale with it, so the small bits
+are far from binary (bit 0 of C_aux moves vres by 216 uV against 99 uV a unit of bit 8). The table fill now runs
+on the extracted netlist and measures the weight of every bit of both banks, and each entry is the code whose
+bits come nearest to the charge or drop it must make up.
+
+Met4 over the C_ref plates
+--------------------------
+
+Magic takes met4 over a MIM top plate as coupling to the bottom plate, and a first C_ref covered in met4 put
+1.45 pF of wiring on vres. Each plate row now has one met4 line over a row of via3 along its middle, with two
+risers joining the rows, and the wiring on vres fell to 330 fF. An earlier version stopped the risers short of the
+first plate row, which left all 40 top plates off vres; LVS reported that vres lacked a capacitor top plate.
+
+Coupling between bank columns
+-----------------------------
+
+Strips that ran in the gaps between bank columns coupled neighbouring columns of different bits (aux4 to aux5
+3.6 fF, aux5 to aux6 4.1 fF). The strips now run over their own units, and a dummy column stands wherever two full
+columns of different bits would meet, which brought those couplings to 0.9 and 1.7 fF. The first placement of the
+bank switches also left 0.1 um between one switch's gate input and the next switch's grounded input on met2 and
+met3; the switches are spaced further apart and the script refuses two that overlap.

@@ -16,12 +16,14 @@ set_timing_derate -late 1.05
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X [all_inputs]
 set_load 0.02 [all_outputs]
 
-# The comparators' NOR latches settle about 5 ns after the falling edge and
-# hold their decision through the following high phase, so both decisions are
-# launched by the falling edge.
+# The comparators decide after the falling edge and their NOR latches hold the
+# decision through the following high phase, so both decisions are launched by
+# the falling edge. The bounds hold the decision bench's slowest settled
+# decision (0.5 LSB, coarse comparator at ss_cold, 7.5 ns) and its earliest
+# change (large input at ff_hot, 0.7 ns) with margin.
 set decisions [get_ports {cmp_main cmp_coarse}]
-set_input_delay -clock clk -clock_fall -max 5.0 $decisions
-set_input_delay -clock clk -clock_fall -min 0.0 $decisions
+set_input_delay -clock clk -clock_fall -max 8.5 $decisions
+set_input_delay -clock clk -clock_fall -min 0.5 $decisions
 
 # controls from the digital side
 set controls [get_ports {start trim[*] test_en test_code[*]}]

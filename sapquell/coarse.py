@@ -76,15 +76,16 @@ def reads(table, steps):
 
 
 def zero_crossing(volts, differences):
-    """Input at which a fitted line through the top-plate differences crosses zero, and the largest fit residual."""
+    """Input at which a fitted line through the top-plate differences crosses zero, and the largest fit residual.
+
+    The inputs must straddle the crossing, because the line is never extended past them."""
     offset, slope = measure.line_fit(volts, differences)
     if not slope > 0:
         raise measure.MeasureError("the top-plate difference does not rise with the input")
     volts = np.asarray(volts, float)
     crossing = -offset / slope
-    span = np.ptp(volts)
-    if not volts.min() - span <= crossing <= volts.max() + span:
-        raise measure.MeasureError(f"the zero crossing at {crossing * 1e3:.1f} mV lies far outside the inputs")
+    if not volts.min() <= crossing <= volts.max():
+        raise measure.MeasureError(f"the zero crossing at {crossing * 1e3:.1f} mV lies outside the inputs")
     residual = np.asarray(differences, float) - (offset + slope * volts)
     return float(crossing), float(np.max(np.abs(residual)))
 

@@ -158,9 +158,16 @@ def test_largest_residual_is_taken_in_either_order(residuals):
     assert coarse.figures(found)["fit_residual_mv"] == pytest.approx(1.0)
 
 
-def test_crossing_far_outside_the_inputs_fails():
+@pytest.mark.parametrize("differences", [[0.5, 0.55, 0.6], [-0.11, -0.06, -0.01], [0.01, 0.06, 0.11]])
+def test_crossing_outside_the_inputs_fails(differences):
+    # far below, 10 mV above and 10 mV below inputs from 1.0 to 1.1 V
     with pytest.raises(measure.MeasureError, match="outside"):
-        coarse.zero_crossing([1.0, 1.05, 1.1], [0.5, 0.55, 0.6])
+        coarse.zero_crossing([1.0, 1.05, 1.1], differences)
+
+
+def test_crossing_just_inside_the_inputs_is_kept():
+    crossing, _ = coarse.zero_crossing([1.0, 1.05, 1.1], [-0.099, -0.049, 0.001])
+    assert crossing == pytest.approx(1.099, rel=1e-9)
 
 
 def test_track_phase_missing_at_the_start_fails(tmp_path):
