@@ -9,7 +9,7 @@ sapquell dc conversion bench
 
 .include benches/include/fixture.sp
 
-* control pins, trim at its middle code
+* control pins; the dc bench of the configuration sets the trim that test mode solves for the part
 vrst rst_n 0 pwl(0 0 40n 0 40.1n {vdd})
 vstart start 0 pwl(0 0 50n 0 50.1n {vdd})
 vtrim0 trim0 0 0

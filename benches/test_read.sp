@@ -2,6 +2,7 @@ reservoir test follower reading and park droop
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include circuit/reservoir.sp
+.include circuit/test_follower.sp
 .param vdd=1.8
 * The default gmin of 1 pS across every junction would push about 30 pA into vres, more than the
 * junction leakage at ff_hot, so it is lowered for the droop figure. Device bypass, which the other benches
@@ -38,11 +39,14 @@ cpin2 vres_test2 0 50p
 
 * C_aux codes 0, 256 and 511
 xzero vres0 vref0 ref_on vss vss vss vss vss vss vss vss vss vss vss vss vss
-+ test_en vres_test0 vdd vss reservoir
++ vss vss vdd vss reservoir
+xfollower0 vres0 test_en vres_test0 vdd vss test_follower
 xmid vres1 vref1 ref_on vss vss vss vss vss vss vss vss aux vss vss vss vss
-+ test_en vres_test1 vdd vss reservoir
++ vss vss vdd vss reservoir
+xfollower1 vres1 test_en vres_test1 vdd vss test_follower
 xfull vres2 vref2 ref_on aux aux aux aux aux aux aux aux aux vss vss vss vss
-+ test_en vres_test2 vdd vss reservoir
++ vss vss vdd vss reservoir
+xfollower2 vres2 test_en vres_test2 vdd vss test_follower
 
 .control
 set num_threads=1

@@ -16,7 +16,7 @@ B1 in four cycles, switching its array from the isolated reservoir. In cycle 8 t
 array switch by B1 and the C_aux bank joins the reservoir with table(B1) scaled by the trim. In cycle 9 the
 reservoir returns to the reference, and cycles 10 to 16 hold the seven decisions of the fine search, whose
 weights 16, 16, 8, 4, 2 and 1 LSB give ±16 LSB of redundancy around the coarse window. In cycle 17 C_aux leaves,
-the arrays return to their track state, C_reset(B1) joins the isolated reservoir and the code is registered:
+the arrays return to their track state, C_reset joins the isolated reservoir and the code is registered:
 D = 64 B1 + 32 + 16 d0 + 16 d1 + 8 d2 + 4 d3 + 2 d4 + d5 + (d6 - 1)/2, clipped to 0 to 1023, with d = ±1.
 
 Each comparator is joined to its top plates only while it decides, the coarse one in cycles 4 to 7 and the main
@@ -24,10 +24,57 @@ one in cycles 10 to 16, and its two inputs are shorted together otherwise. The g
 which depends on the voltage, then never sees the swing of the top plates from the sampled input to the common
 mode, and the charge that equal gates share with the top plates on joining moves only the common mode.
 
-Four MSB halves a side follow their own input during track and are grounded after the top-plate switch opens,
-so full scale is vref 512 C_u / (C_T - 64 C_u), about ±1.30 V at tt with 1 LSB of 2.53 mV (dc bench, schematic).
-The comparators are off the top plates while the arrays switch, so C_T holds the arrays, the sampler and the
-wiring alone.
+Two MSB halves a side (units 13 and 14) follow their own input during track and are grounded after the
+top-plate switch opens, so full scale is vref 512 C_u / (C_T - 32 C_u). The comparators are off the top plates
+while the arrays switch, so C_T holds the arrays, the sampler and the wiring alone. The dc bench fits ±1.2145 V
+at tt (1 LSB of 2.372 mV) and ±1.2028 to ±1.2203 V over the four corners (signoff sim, extracted reservoir).
+
+Reference charge
+----------------
+
+The coarse array and the MSB segment switch from the reservoir, and C_aux(B1) makes the reservoir voltage after
+the MSB switch the same for every coarse code. After the hand-over the MSB halves on vref still see the top plates
+move from the residue to zero during the fine search, which draws a charge that follows B1 and the residue. The
+C_reset bank (six bits) joins the isolated reservoir in cycle 17 with an entry that its decoder takes from B1 and
+the first three fine decisions, so that the charge each conversion draws from vref is the same for every input.
+Both tables are filled by `make tables` from whole-converter simulations at tt on the extracted reservoir, with the
+weight of every bank bit measured, because the wiring of each bit does not scale with its units. The C_reset
+entries follow a line in the residue fitted over three conversions in every coarse window.
+
+Redundancy
+----------
+
+The fine search covers ±16 LSB around each coarse window, 32.7 mV at the comparator input at ff_hot. The
+coarse comparator is a copy of the main one, and both are joined to their top plates only while they decide.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term at ff_hot
+     - mV
+     - Source
+   * - Coarse against main comparator offset, 3 sigma
+     - 13.9
+     - offset bench, 30 fixed-seed samples, schematic
+   * - Coarse noise (0.20 mV) and coarse kT/C (0.19 mV), 4 sigma
+     - 1.1
+     - noise bench (.noise estimate for a clocked circuit); kT/C calculated
+   * - Coarse threshold ratio at 448 LSB
+     - 2.2
+     - coarse bench, 0.22%, extracted reservoir
+   * - Coarse and main sampling skew at Nyquist
+     - 1.9
+     - the plan's estimate, not simulated
+   * - Coarse capacitor mismatch, coarse settling and hand-over residue
+     - 2.0
+     - the plan's estimate, not simulated
+   * - Total, leaving 11.6 mV
+     - 21.1
+     -
+
+A dc run at ff_hot with the device mismatch of the worst offset sample (coarse less main -9.7 mV) and inputs
+across the outer coarse thresholds gave monotonic codes and 1.02 LSB of largest error after the fit (recorded
+outside CI in runs/redundancy).
 
 Pins
 ----
@@ -75,8 +122,10 @@ Test mode
 With test_en high at the start of a conversion the top plates are shorted during track, the coarse decisions
 are replaced by tc3..tc0 (tc3 first) and the converter parks after cycle 8 with the reservoir isolated, for as
 long as start stays high and at most 4096 cycles. The tester reads vres_test in track and in the park; the
-difference is the drop on C_ref. A drop read through the follower agrees with the drop on vres within 0.17 mV
-from 0 to 56 mV (block bench of the reservoir, schematic, tt, ss_cold, ss_hot and ff_hot).
+difference is the drop on C_ref. Dropping start ends the park early. A drop read through the follower agrees
+with the drop on vres within 0.18 mV from 0 to 56 mV (test-read bench of the reservoir and its follower, tt,
+ss_cold, ss_hot and ff_hot, and the crossed corners, extracted reservoir). The follower is a cell of its own,
+outside the drawn core, because its body is an isolated p-well in deep n-well.
 
 Results
 -------

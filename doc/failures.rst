@@ -203,3 +203,49 @@ Strips that ran in the gaps between bank columns coupled neighbouring columns of
 columns of different bits would meet, which brought those couplings to 0.9 and 1.7 fF. The first placement of the
 bank switches also left 0.1 um between one switch's gate input and the next switch's grounded input on met2 and
 met3; the switches are spaced further apart and the script refuses two that overlap.
+
+Comparator offset through a narrow join
+---------------------------------------
+
+The first offset bench with the joins in place gave a main comparator offset of 11.7 mV sigma at tt (11.5 mV at
+ff_hot). The 1 um series nfet of the join, about 3 kohm, left the gates of the 52 um pair nearly floating while it
+integrated, so the pair's own kickback, which differs from sample to sample, set the decision. This is the likely
+source of the converter offsets of several LSB in the dc mismatch samples of the first cut. Series nfets of 4 um
+brought the offset to 2.0 mV sigma. Their extra 2.6 fF on each coarse top plate moved the coarse thresholds 0.76
+to 1.05% inward, and the fixed coarse capacitance went from 19 to 18 units.
+
+Comparator thresholds set by the solver
+---------------------------------------
+
+At ngspice's default tolerances one coarse threshold moved by 11.7, 6.7, 4.5 and 3.0 mV as the largest time step
+went from 0.2 to 0.01 ns. With reltol=1e-4 it settled within 0.3 mV, so the offset and decision benches run at
+reltol=1e-4. The whole-converter benches keep the default tolerances for their CPU time, so a decision within a
+few millivolts of a threshold there can be set by the solver.
+
+Floating comparator gates at the start of a run
+-----------------------------------------------
+
+In the first offset and decision runs the equalised gates started at about 0.9 V, where leakage holds them at the
+operating point. That raised the common mode of the smaller coarse top plates and slowed the coarse decision at
+ss_cold to 11.2 ns. The benches now join once before the measured join, as every conversion after the first does.
+Grounding the gates between joins was tried and dropped: it took the ss_cold decision to 6.1 ns, but the leakage
+of the off ground switches at ff_hot spread the offsets to 12.9 and 15.6 mV sigma.
+
+Coarse decision slow at ss_cold
+-------------------------------
+
+A coarse comparator as large as the main one decides a 0.5 LSB input in 7.41 ns at ss_cold against the main
+one's 5.17 ns, because its kickback lifts the common mode of the smaller coarse top plates where the pmos pair has
+little overdrive. A half-size copy took 5.6 ns but had more offset. The full size was kept, since the decision still
+lands well inside the low half of the clock, and the flow's input delay on the comparator outputs was raised to
+8.5 ns.
+
+Extracted fingers slowed every converter bench
+----------------------------------------------
+
+Once the converter's benches simulated the extracted reservoir, a test-mode run took about 110 CPU-seconds a
+microsecond at tt, and the reservoir bench of one corner 33 CPU-minutes. Magic writes every finger of the vref
+switch, its dummy and the bank switches, and every MIM unit, as an instance of its own (1470 in all), and each
+instance of a kit transistor expands into its own copy of the device's model bins. The configurations now simulate
+the extracted netlist with parallel fingers and units merged into one instance each (`make extract`), which took
+a five-conversion run from 207 to 133 CPU-seconds.

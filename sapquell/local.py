@@ -21,17 +21,29 @@ def spice_options():
 
 
 def drawn_cells():
-    """Cells that the sign-off configuration simulates from their layout."""
-    return [cell["name"] for cell in configuration().get("cell", []) if cell.get("layout")]
+    """Cells that the sign-off configuration simulates from their layout, with the extracted netlist it names."""
+    found = configuration()
+    values = found.get("vars", {})
+
+    def expand(path):
+        if not path:
+            return path
+        for name, value in values.items():
+            path = path.replace(f"${name}", value)
+        if "$" in path:
+            raise MeasureError(f"{path} names an entry that [vars] lacks")
+        return path
+
+    return {cell["name"]: expand(cell.get("extracted")) for cell in found.get("cell", []) if cell.get("layout")}
 
 
 def cell_file(name, drawn):
     """The netlist of a cell as the sign-off tool simulates it: the extraction of a drawn cell, else its schematic."""
     if name not in drawn:
         return ROOT / "circuit" / f"{name}.sp"
-    path = EXTRACTED / f"{name}.spice"
+    path = ROOT / drawn[name] if drawn[name] else EXTRACTED / f"{name}.spice"
     if not path.is_file():
-        raise MeasureError(f"{path} is missing; run signoff extract signoff/sapquell.toml {name}")
+        raise MeasureError(f"{path} is missing; run make extract")
     return path
 
 

@@ -1,16 +1,29 @@
-"""Supply and reference power of the whole converter over back-to-back conversions."""
+"""Supply and reference power of the whole converter, with the synthesised logic as kit cells, at 2 MS/s."""
 
+import argparse
+import os
+import re
+import subprocess
 import sys
+from pathlib import Path
 
 import numpy as np
 
-from . import measure
+from . import measure, reservoir
 
+ROOT = Path(__file__).resolve().parent.parent
 BITS = [f"v(dout{bit})" for bit in range(10)]
 SOURCES = {"vdd": ("v(vdd)", "i(vdd)"), "vref": ("v(vref_far)", "i(vref_source)")}
+SAVED = " ".join(["v(clk)", "v(xdut.trk)", "v(dvalid)", *BITS, "v(inp)", "v(inn)", "v(vdd)", "i(vdd)", "v(vref_far)", "i(vref_source)"])
 CYCLES = 18
 NOMINAL_LSB = 2.4e-3
 TOLERANCE = 30
+# Each run converts a warm-up input at 0 V and then two of the four inputs. The two runs go side by side, because
+# one run of all four took 40 CPU-minutes and ended CI on its own.
+HALVES = ((-0.9, -0.3), (0.3, 0.9))
+# the reset synchroniser delays the first conversion to the clk edge at 3.5 cycles
+FIRST = 3.5
+LOGIC = ROOT / "build" / "synth" / "sar_control.sp"
 
 
 def edges(table, skip, count):
@@ -81,26 +94,126 @@ def check_codes(rows):
                 f"conversion {index} gave code {row['code']} for {row['vin'] * 1e3:.1f} mV, expected about {expected:.0f}")
 
 
-def power(table, name, first, last):
-    """Average power that a source delivers between two times, in watts."""
+def energy(table, name, first, last):
+    """Energy that a source delivers between two times, in joules."""
     voltage, current = SOURCES[name]
     delivered = -measure.column(table, voltage) * measure.column(table, current)
-    energy = measure.charge(measure.column(table, "time"), delivered, first, last)
-    return energy / (last - first)
+    return measure.charge(measure.column(table, "time"), delivered, first, last)
 
 
-def figures(table, skip=1, count=4):
-    first, last, rows = conversions(table, skip, count)
-    check_codes(rows)
-    found = {f"{name}_uw": power(table, name, first, last) * 1e6 for name in SOURCES}
-    found = {"total_uw": sum(found.values())} | found
-    found["window_ns"] = (last - first) * 1e9
-    return found | measure.code_figures(rows)
+def figures(tables, skip=1, count=2):
+    """Average power over the measured conversions of every run, with their codes and inputs."""
+    if not tables:
+        raise measure.MeasureError("no run to measure")
+    energies, window, rows = dict.fromkeys(SOURCES, 0.0), 0.0, []
+    for table in tables:
+        first, last, found = conversions(table, skip, count)
+        check_codes(found)
+        for name in SOURCES:
+            energies[name] += energy(table, name, first, last)
+        window += last - first
+        rows += found
+    found = {f"{name}_uw": energies[name] / window * 1e6 for name in SOURCES}
+    return {"total_uw": sum(found.values())} | found | {"window_ns": window * 1e9} | measure.code_figures(rows)
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{time:.7g} {level}" for time, level in points) + ")"
+
+
+def deck(inputs, sources):
+    """A run that converts 0 V and then each of the inputs, stepped as its conversion starts."""
+    header, netlist = sources
+    period = reservoir.CLOCK
+    points, level = [(0.0, 0.0)], 0.0
+    for index, value in enumerate(inputs, 1):
+        change = (FIRST + CYCLES * index) * period
+        points += [(change, level), (change + 1e-9, value)]
+        level = value
+    positive = pwl([(time, f"{{vcm{value / 2:+g}}}") for time, value in points])
+    negative = pwl([(time, f"{{vcm{-value / 2:+g}}}") for time, value in points])
+    stop = (FIRST + CYCLES * (len(inputs) + 1) + 0.5) * period
+    lines = [
+        "* power bench with the synthesised logic",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {reservoir.CELLS}",
+        f".include {ROOT / 'circuit' / 'sapquell.sp'}",
+        f".include {LOGIC}",
+        "* Under trapezoidal integration a flip-flop of the sequencer changed state on a falling clock edge, crossed",
+        "* by time steps of 200 to 400 ps, and a conversion lost a cycle. Gear integration does not ring on such steps.",
+        ".option method=gear",
+        f".param tclk={period:.8g} vcm=0.6",
+        f".include {ROOT / 'benches' / 'include' / 'fixture.sp'}",
+        "vrst rst_n 0 pwl(0 0 40n 0 40.1n {vdd})",
+        "vstart start 0 pwl(0 0 50n 0 50.1n {vdd})",
+        "vtrim0 trim0 0 0",
+        "vtrim1 trim1 0 0",
+        "vtrim2 trim2 0 {vdd}",
+        "vtest test_en 0 0",
+        *[f"vtc{bit} tc{bit} 0 0" for bit in range(4)],
+        f"vinp inp 0 {positive}",
+        f"vinn inn 0 {negative}",
+        "xdut vinp vinn vref clk rst_n start trim0 trim1 trim2 test_en tc0 tc1 tc2 tc3",
+        "+ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dvalid vres_test vdd vss sapquell",
+        ".save " + SAVED,
+        f".tran 1n {stop:.7g} 0 4n",
+        ".control",
+        "set num_threads=1",
+        "run",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata power.txt " + SAVED,
+        f"shell {ROOT / 'tools' / 'ngspice_cpu.sh'}",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def simulate(folder, sources):
+    """Both halves side by side; returns their tables and the CPU seconds that ngspice reports for both."""
+    if not LOGIC.is_file():
+        raise measure.MeasureError(f"{LOGIC} is not built; run make synth")
+    started = []
+    for index, inputs in enumerate(HALVES):
+        run = folder / f"half{index}"
+        run.mkdir(parents=True, exist_ok=True)
+        (run / "run.sp").write_text(deck(inputs, sources))
+        started.append((run, subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=run, stdout=subprocess.PIPE,
+                                              stderr=subprocess.STDOUT, text=True)))
+    failed, seconds = [], 0.0
+    for run, process in started:
+        try:
+            output, _ = process.communicate(timeout=3600)
+        except subprocess.TimeoutExpired:
+            process.kill()
+            output, _ = process.communicate()
+            failed.append(f"{run.name} timed out")
+        (run / "run.log").write_text(output)
+        found = re.findall(r"cpu_seconds\s*=\s*(\S+)", output)
+        if process.returncode != 0 or not found or re.search(r"(?m)^\s*(Error|ERROR)\b|simulation\(s\) aborted|Timestep too small", output):
+            failed.append(f"ngspice failed in {run}; see run.log")
+        else:
+            seconds += float(found[-1])
+    if failed:
+        raise measure.MeasureError("; ".join(failed))
+    return [measure.read_table(run / "power.txt") for run, _ in started], seconds
 
 
 def main(argv=None):
-    options = measure.table_parser(__doc__, "power.txt", 4).parse_args(argv)
-    return measure.report(lambda: figures(measure.read_table(options.folder / options.table), options.skip, options.count))
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--folder", type=Path, default=Path(os.environ.get("SIGNOFF_DIR", ".")))
+    options = parser.parse_args(argv)
+
+    def measured():
+        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST") if name not in os.environ]
+        if missing:
+            raise measure.MeasureError(f"{' and '.join(missing)} not set; the bench runs under signoff")
+        tables, seconds = simulate(options.folder.resolve(), (os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]))
+        return figures(tables) | {"cpu_seconds": seconds}
+
+    return measure.report(measured)
 
 
 if __name__ == "__main__":

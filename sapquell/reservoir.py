@@ -1,11 +1,4 @@
-"""Reservoir bench: the whole converter in test mode over the 16 coarse codes, the trim solved and confirmed.
-
-The spread at the chosen trim is the one predicted from two bank settings, which are linear in the bank's unit
-count; one conversion at that trim confirms the prediction (confirm_error_lsb). At the corners every code also
-runs to the end of c17, so that the spread after C_reset joins counts too, and one ordinary conversion is
-compared with its test-mode code. The mismatch samples stop each code after c8, the reservoir voltage after the
-MSB switch that the specification's row names, to keep CI's CPU time down.
-"""
+"""Reservoir bench: the whole converter in test mode over the 16 coarse codes, with the trim chosen per run."""
 
 import argparse
 import dataclasses
@@ -27,8 +20,15 @@ BEFORE_EDGE = 0.3e-9
 CODES = list(range(16))
 WINDOW = 12
 REFERENCE_CODE = 7
+SECOND_TRIM = 0
+SECOND_CODES = (0, 15)
+# a mismatch sample solves its trim from these codes at the middle trim and SECOND_CODES at SECOND_TRIM
+SOLVE_CODES = (0, 3, 7, 12, 15)
+# a trim other than the middle one is simulated only when it is predicted to gain more than this
+TRIM_MARGIN_LSB = 0.05
 WINDOW_MIDDLE = 64 * WINDOW + 32 - 512
 LEAD = 4
+FOLLOWING_UNITS = 32
 CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 
@@ -185,61 +185,113 @@ def levels(table, slots):
 
 
 def converter_lsb(rows, reference):
-    """Input-referred LSB from the MSB step at the top plates: each coarse code moves them by 64 C_u V_ref1 / C_T."""
+    """Input-referred LSB from the MSB step at the top plates. Each coarse code moves them by 64 C_u V_ref1 / C_T, and
+    the halves that follow the input during track sample none of it, so the LSB is vref C_u / (C_T - 32 C_u)."""
     _, slope = measure.line_fit(np.arange(len(rows)), [row["top"] for row in rows])
     held = float(np.mean([row["c8"] for row in rows]))
     share = -slope / (64 * held)
     if not 0 < share < 1 / 64:
         raise measure.MeasureError(f"the top plates move {slope * 1e3:.3g} mV a code, which no array gives")
-    return reference * share / (1 - 64 * share)
+    return reference * share / (1 - FOLLOWING_UNITS * share)
+
+
+def spreads(rows, full):
+    """Spread of V(vres) over the codes at the end of c8, and at the end of c17 where the slots ran that far."""
+    at_c8, _, _ = measure.spread([row["c8"] for row in rows])
+    at_c17, _, _ = measure.spread([row["c17"] for row in rows]) if full else (0.0, 0, 0)
+    return at_c8, at_c17
 
 
 def search(folder, sources, table, reference, corner=True):
-    """Every code at the middle trim, the two outer codes at trim 0, the trim solved from them and confirmed on
-    code 0 against code 7 (no C_aux) at the chosen trim. At a corner the codes run to the end of c17 and one
-    ordinary conversion is added. The first conversion of a run is left out, because it reads about 1.2 mV
-    high (ss_cold)."""
+    """The trim solved and the 16 codes measured at it; corner runs also give the untrimmed spread and c17.
+
+    The spread is that of V(vres) at the end of c8, after the MSB switch. At a corner every code runs to the end of
+    c17 at the middle trim, with the outer codes at a second trim and one ordinary conversion. The trim is solved
+    from them, every code runs again at the solved trim when that differs, and the smaller measured spread of the
+    two sets the trim. The spread at the end of c17 is printed beside it; the C_reset decoder is filled for the
+    charge that ordinary conversions draw from vref (row vref_charge_spread), not for V(vres) at c17 in test mode. A mismatch sample solves the trim from a few codes
+    and runs the 16 codes once, at the solved trim, to the end of c8. The spread is never a predicted one. The
+    first conversion of a run is left out, because it reads about 1.2 mV high (ss_cold).
+    """
+    if not corner:
+        return sample_search(folder, sources, table, reference)
     nominal = trim.NOMINAL_TRIM
-    slots = [Slot(REFERENCE_CODE, nominal, corner)] + [Slot(code, nominal, corner) for code in CODES]
-    slots += [Slot(0, 0, False), Slot(15, 0, False)]
-    if corner:
-        slots.append(Slot(None, nominal, True, WINDOW_MIDDLE * 2.4e-3 * reference / 1.2))
-    found, cpu = simulate(folder / "search", slots, sources)
+    slots = [Slot(REFERENCE_CODE, nominal, True)] + [Slot(code, nominal, True) for code in CODES]
+    slots += [Slot(code, SECOND_TRIM, False) for code in SECOND_CODES]
+    slots.append(Slot(None, nominal, True, WINDOW_MIDDLE * 2.4e-3 * reference / 1.2))
+    found, cpu = simulate(folder / "nominal", slots, sources)
     found = found[1:]
-    middle = found[:16]
-    low = [np.nan] * 16
-    low[0], low[15] = found[16]["c8"], found[17]["c8"]
-    best, predicted = trim.solve(table, (nominal, [row["c8"] for row in middle]), (0, low))
-    moved = trim.bank(table[0], nominal) - trim.bank(table[0], 0)
-    if moved == 0 or table[REFERENCE_CODE] != 0:
-        raise measure.MeasureError(f"the trim can't be confirmed on code 0 against code {REFERENCE_CODE} with this table")
-    drop = (middle[0]["c8"] - low[0]) / moved
-    expected = middle[0]["c8"] - middle[REFERENCE_CODE]["c8"] + drop * (trim.bank(table[0], best) - trim.bank(table[0], nominal))
-    confirmed = expected
-    if best != nominal:
-        # against a code with no C_aux in the same run, because the reference pin sits lower in a busy run
-        confirm = [Slot(REFERENCE_CODE, best, False), Slot(REFERENCE_CODE, best, False), Slot(0, best, False)]
-        rows, seconds = simulate(folder / f"confirm{best}", confirm, sources)
-        confirmed = rows[2]["c8"] - rows[1]["c8"]
-        cpu += seconds
-    own = converter_lsb(middle, reference)
+    measured = {nominal: found[:16]}
+    second = [np.nan] * 16
+    for index, code in enumerate(SECOND_CODES):
+        second[code] = found[16 + index]["c8"]
+    own = converter_lsb(measured[nominal], reference)
     lsb = min(LSB_LIMIT, own)
-    untrimmed, _, _ = measure.spread([row["c8"] for row in middle])
-    at_c17, _, _ = measure.spread([row["c17"] for row in middle]) if corner else (0.0, 0, 0)
+    solved, predicted = trim.solve(table, (nominal, [row["c8"] for row in measured[nominal]]), (SECOND_TRIM, second),
+                                   TRIM_MARGIN_LSB * lsb)
+
+    if solved != nominal:
+        again = [Slot(REFERENCE_CODE, solved, True)] + [Slot(code, solved, True) for code in CODES]
+        rows, seconds = simulate(folder / f"trim{solved}", again, sources)
+        measured[solved] = rows[1:]
+        cpu += seconds
+
+    spread = {number: spreads(rows, True) for number, rows in measured.items()}
+    chosen = min(spread, key=lambda number: (spread[number][0], abs(number - nominal)))
+    at_c8, at_c17 = spread[chosen]
     figures = {
-        "spread_lsb": max(predicted[best], at_c17) / lsb,
-        "spread_c8_lsb": predicted[best] / lsb,
-        "spread_untrimmed_lsb": untrimmed / lsb,
-        "confirm_error_lsb": abs(confirmed - expected) / lsb,
-        "trim": best,
+        "spread_lsb": at_c8 / lsb,
+        "spread_c8_lsb": at_c8 / lsb,
+        "spread_c17_lsb": at_c17 / lsb,
+        "spread_untrimmed_lsb": spread[nominal][0] / lsb,
+        "predicted_spread_lsb": predicted[solved] / lsb,
+        "trim": chosen,
+        "solved_trim": solved,
+        "lsb_mv": lsb * 1e3,
+        "converter_lsb_mv": own * 1e3,
+        "normal_vs_test_lsb": abs(found[16 + len(SECOND_CODES)]["c8"] - measured[nominal][WINDOW]["c8"]) / lsb,
+        "cpu_seconds": cpu,
+    }
+    return figures, {"measured": measured, "second": second, "predicted": predicted}
+
+
+def solve_trim(folder, sources, table):
+    """The trim that the test-mode reading of SOLVE_CODES and SECOND_CODES asks for, with its predicted spreads
+    and the CPU seconds of the run."""
+    nominal = trim.NOMINAL_TRIM
+    slots = [Slot(REFERENCE_CODE, nominal, False)] + [Slot(code, nominal, False) for code in SOLVE_CODES]
+    slots += [Slot(code, SECOND_TRIM, False) for code in SECOND_CODES]
+    found, cpu = simulate(folder / "solve", slots, sources)
+    found = found[1:]
+    first = trim.fill(table, nominal, {code: row["c8"] for code, row in zip(SOLVE_CODES, found)})
+    second = [np.nan] * 16
+    for code, row in zip(SECOND_CODES, found[len(SOLVE_CODES):]):
+        second[code] = row["c8"]
+    solved, predicted = trim.solve(table, (nominal, first), (SECOND_TRIM, second), TRIM_MARGIN_LSB * LSB_LIMIT)
+    return solved, predicted, cpu
+
+
+def sample_search(folder, sources, table, reference):
+    """A mismatch sample: the trim solved from a few codes, then the 16 codes at that trim."""
+    solved, predicted, cpu = solve_trim(folder, sources, table)
+    every = [Slot(REFERENCE_CODE, solved, False)] + [Slot(code, solved, False) for code in CODES]
+    rows, seconds = simulate(folder / f"trim{solved}", every, sources)
+    rows = rows[1:]
+    cpu += seconds
+    own = converter_lsb(rows, reference)
+    lsb = min(LSB_LIMIT, own)
+    at_c8, _ = spreads(rows, False)
+    figures = {
+        "spread_lsb": at_c8 / lsb,
+        "spread_c8_lsb": at_c8 / lsb,
+        "predicted_spread_lsb": predicted[solved] / lsb,
+        "trim": solved,
+        "solved_trim": solved,
         "lsb_mv": lsb * 1e3,
         "converter_lsb_mv": own * 1e3,
         "cpu_seconds": cpu,
     }
-    if corner:
-        figures["spread_c17_lsb"] = at_c17 / lsb
-        figures["normal_vs_test_lsb"] = abs(found[18]["c8"] - middle[WINDOW]["c8"]) / lsb
-    return figures, {"middle": middle, "low": low, "confirmed": confirmed}
+    return figures, {"measured": {solved: rows}, "predicted": predicted}
 
 
 def main(argv=None):

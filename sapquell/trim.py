@@ -21,12 +21,13 @@ def bank(entry, trim):
     return (int(entry) * (46 + trim) + 25) // 50
 
 
-def solve(table, first, second):
+def solve(table, first, second, margin=0.0):
     """Best trim from the reservoir voltages of every code at one trim and of some codes at another.
 
     first and second are (trim, voltages); second may hold nan for codes that were not simulated. The voltage of
     each code is taken as linear in the bank's unit count, with one drop a unit for every code, fitted from the
-    codes whose bank differs between the two trims. Returns the chosen trim and the predicted spread of each trim.
+    codes whose bank differs between the two trims. The nominal trim stands unless another is predicted to lower
+    the spread by more than margin (volts). Returns the chosen trim and the predicted spread of each trim.
     """
     (trim_a, volts_a), (trim_b, volts_b) = first, second
     volts_a, volts_b = np.asarray(volts_a, float), np.asarray(volts_b, float)
@@ -44,5 +45,31 @@ def solve(table, first, second):
     drop = np.sum((volts_a - volts_b)[moved] * (units_a - units_b)[moved]) / np.sum((units_a - units_b)[moved] ** 2)
     base = volts_a - drop * units_a
     spreads = {trim: float(np.ptp(base + drop * np.array([bank(entry, trim) for entry in table]))) for trim in TRIMS}
+    if margin < 0:
+        raise MeasureError("the margin can't be negative")
     best = min(TRIMS, key=lambda trim: (round(spreads[trim], 12), abs(trim - NOMINAL_TRIM)))
+    if spreads[NOMINAL_TRIM] - spreads[best] <= margin:
+        best = NOMINAL_TRIM
     return best, spreads
+
+
+def fill(table, trim, measured):
+    """Voltages of every code at one trim from those of some codes.
+
+    measured maps codes to voltages. A code that was not simulated takes the line through the measured ones against
+    the bank's unit count, which is how a bank whose gain is off by a factor moves the reservoir voltage; the
+    measured codes keep their own.
+    """
+    if not measured or any(code not in range(len(table)) for code in measured):
+        raise MeasureError("the measured codes are not codes of the table")
+    codes = sorted(measured)
+    units = np.array([bank(table[code], trim) for code in codes], float)
+    volts = np.array([measured[code] for code in codes], float)
+    if not np.all(np.isfinite(volts)):
+        raise MeasureError("a measured reservoir voltage is not finite")
+    if np.unique(units).size < 2:
+        raise MeasureError("the measured codes need at least two bank settings")
+    slope, offset = np.polyfit(units, volts, 1)
+    found = offset + slope * np.array([bank(entry, trim) for entry in table], float)
+    found[codes] = volts
+    return found

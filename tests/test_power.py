@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -13,7 +15,7 @@ DELAY = 0.1
 def table(path, codes, volts, charges, conversions=6, length=18):
     """Back-to-back conversions, each length cycles long, from cycle LEAD on, with logic outputs DELAY cycles after the clock.
 
-    vdd draws 50 uA from the first measured conversion to the start of the sixth and 1 mA elsewhere.
+    vdd draws 50 uA from the first measured conversion to the start of the last and 1 mA elsewhere.
     """
     time = np.arange((LEAD + length * conversions) * STEPS + 1) * PERIOD / STEPS
     cycle = np.round(time / PERIOD, 9)
@@ -40,7 +42,7 @@ def table(path, codes, volts, charges, conversions=6, length=18):
     held = each(volts, 0.0)
     columns["v(inp)"] = 0.6 + held / 2
     columns["v(inn)"] = 0.6 - held / 2
-    window = (cycle >= LEAD + 18) & (cycle <= LEAD + 90)
+    window = (cycle >= LEAD + length) & (cycle <= LEAD + length * (conversions - 1))
     columns["v(vdd)"] = np.full_like(time, VDD)
     columns["i(vdd)"] = np.where(window, -50e-6, -1e-3)
     columns["v(vref_far)"] = np.full_like(time, 1.2)
@@ -52,60 +54,115 @@ def table(path, codes, volts, charges, conversions=6, length=18):
     return path
 
 
-VOLTS = [0.0, -0.9, -0.3, 0.3, 0.9]
-CODES = [512, 137, 387, 637, 887]
-CHARGES = [9e-12, 2e-12, 2.2e-12, 2.4e-12, 2.6e-12]
+HALVES = ([0.0, -0.9, -0.3], [0.0, 0.3, 0.9])
+CODES = ([512, 137, 387], [512, 637, 887])
+CHARGES = ([9e-12, 2e-12, 2.2e-12], [9e-12, 2.4e-12, 2.6e-12])
 
 
-def test_known_answer(tmp_path):
-    found = power.figures(measure.read_table(table(tmp_path / "power.txt", CODES, VOLTS, CHARGES)))
-    assert found["window_ns"] == pytest.approx(72 * PERIOD * 1e9, rel=1e-9)
+def runs(folder, codes=CODES, length=18, conversions=4):
+    tables = []
+    for index in range(2):
+        path = table(folder / f"power{index}.txt", codes[index], HALVES[index], CHARGES[index], conversions, length)
+        tables.append(measure.read_table(path))
+    return tables
+
+
+def test_known_answer_in_both_orders(tmp_path):
+    tables = runs(tmp_path)
+    for order in (tables, tables[::-1]):
+        found = power.figures(order)
+        assert found["window_ns"] == pytest.approx(72 * PERIOD * 1e9, rel=1e-9)
+        assert found["vdd_uw"] == pytest.approx(90, rel=1e-6)
+        assert found["vref_uw"] == pytest.approx(1.2 * 9.2e-12 / (72 * PERIOD) * 1e6, rel=1e-6)
+        assert found["total_uw"] == pytest.approx(found["vdd_uw"] + found["vref_uw"])
+    found = power.figures(tables)
+    assert [found[f"code{index}"] for index in range(4)] == [137, 387, 637, 887]
+    assert [found[f"vin{index}_mv"] for index in range(4)] == pytest.approx([-900, -300, 300, 900])
+
+
+def test_unequal_runs_weigh_by_time(tmp_path):
+    # a run twice as long at the same current gives the same power, and vref counts every charge once
+    short = runs(tmp_path)[0]
+    found = power.figures([short, short])
     assert found["vdd_uw"] == pytest.approx(90, rel=1e-6)
-    assert found["vref_uw"] == pytest.approx(1.2 * 9.2e-12 / (72 * PERIOD) * 1e6, rel=1e-6)
-    assert found["total_uw"] == pytest.approx(found["vdd_uw"] + found["vref_uw"])
-    assert [found[f"code{index}"] for index in range(4)] == CODES[1:]
-    assert [found[f"vin{index}_mv"] for index in range(4)] == pytest.approx([v * 1e3 for v in VOLTS[1:]])
+    assert found["vref_uw"] == pytest.approx(1.2 * 2 * 4.2e-12 / (72 * PERIOD) * 1e6, rel=1e-6)
 
 
-def test_main_prints_figures(tmp_path, capsys):
-    table(tmp_path / "power.txt", CODES, VOLTS, CHARGES)
-    assert power.main([str(tmp_path)]) == 0
-    assert "total_uw = " in capsys.readouterr().out
-
-
-def test_implausible_code_prints_no_power(tmp_path, capsys):
-    codes = CODES[:3] + [CODES[3] + 31] + CODES[4:]
-    table(tmp_path / "power.txt", codes, VOLTS, CHARGES)
-    assert power.main([str(tmp_path)]) == 1
-    captured = capsys.readouterr()
-    assert captured.out == ""
-    assert "code 668" in captured.err
+def test_implausible_code_prints_no_power(tmp_path):
+    codes = (CODES[0], [512, 637 + 31, 887])
+    with pytest.raises(measure.MeasureError, match="code 668"):
+        power.figures(runs(tmp_path, codes))
 
 
 def test_slow_conversions_fail(tmp_path):
-    path = table(tmp_path / "power.txt", CODES, VOLTS, CHARGES, length=22)
     with pytest.raises(measure.MeasureError, match="22.0 clock cycles apart"):
-        power.figures(measure.read_table(path))
+        power.figures(runs(tmp_path, length=22))
 
 
 def test_run_cut_short_fails(tmp_path):
-    path = table(tmp_path / "power.txt", CODES, VOLTS, CHARGES, conversions=5)
     with pytest.raises(measure.MeasureError):
-        power.figures(measure.read_table(path))
+        power.figures(runs(tmp_path, conversions=3))
+    with pytest.raises(measure.MeasureError):
+        power.figures([])
 
 
 def test_missing_column_fails(tmp_path):
-    path = table(tmp_path / "power.txt", CODES, VOLTS, CHARGES)
+    path = table(tmp_path / "power.txt", CODES[0], HALVES[0], CHARGES[0], 4)
     lines = path.read_text().splitlines()
     names = lines[0].split()
     keep = [index for index, name in enumerate(names) if name != "i(vdd)"]
     path.write_text("\n".join(" ".join(line.split()[index] for index in keep) for line in lines) + "\n")
     with pytest.raises(measure.MeasureError, match="i\\(vdd\\)"):
-        power.figures(measure.read_table(path))
+        power.figures([measure.read_table(path)])
 
 
-def test_garbled_or_missing_table_fails(tmp_path, capsys):
-    assert power.main([str(tmp_path)]) == 1
-    (tmp_path / "power.txt").write_text("time v(clk)\n0 0\n1e-9 nan\n2e-9 x\n")
-    assert power.main([str(tmp_path)]) == 1
-    assert capsys.readouterr().out == ""
+def test_deck_steps_each_input_as_its_conversion_starts():
+    text = power.deck((-0.9, -0.3), ("header.spice", "cells.spice"))
+    period = 1 / 36e6
+    assert ".include header.spice" in text and ".include cells.spice" in text and ".option method=gear" in text
+    source = next(line for line in text.splitlines() if line.startswith("vinp "))
+    assert f"{21.5 * period:.7g} {{vcm+0}} {21.5 * period + 1e-9:.7g} {{vcm-0.45}}" in source
+    assert f"{39.5 * period + 1e-9:.7g} {{vcm-0.15}}" in source
+    assert f".tran 1n {58 * period:.7g} 0 4n" in text
+
+
+def test_main_fails_outside_signoff(monkeypatch, tmp_path):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    assert power.main(["--folder", str(tmp_path)]) == 1
+
+
+class FakeRun:
+    """ngspice stood in by a process that prints a given log and writes a given table."""
+
+    def __init__(self, output, table_text):
+        self.output, self.table_text = output, table_text
+
+    def __call__(self, command, cwd, **options):
+        if self.table_text is not None:
+            (Path(cwd) / "power.txt").write_text(self.table_text)
+        self.returncode = 0
+        return self
+
+    def communicate(self, timeout=None):
+        return self.output, None
+
+
+def test_simulate_fails_on_an_error_or_a_garbled_table(monkeypatch, tmp_path):
+    logic = tmp_path / "sar_control.sp"
+    logic.write_text("* logic\n")
+    monkeypatch.setattr(power, "LOGIC", logic)
+    monkeypatch.setattr(power.subprocess, "Popen", FakeRun("Error: no such vector\ncpu_seconds = 3\n", "time v(clk)\n0 0\n"))
+    with pytest.raises(measure.MeasureError, match="ngspice failed"):
+        power.simulate(tmp_path / "error", ("h", "n"))
+    monkeypatch.setattr(power.subprocess, "Popen", FakeRun("cpu_seconds = 3\n", "time v(clk)\n0 0\n1e-9 x\n"))
+    with pytest.raises(measure.MeasureError):
+        power.simulate(tmp_path / "garbled", ("h", "n"))
+    monkeypatch.setattr(power.subprocess, "Popen", FakeRun("cpu_seconds = 3\n", None))
+    with pytest.raises(measure.MeasureError, match="no such file"):
+        power.simulate(tmp_path / "missing", ("h", "n"))
+
+
+def test_simulate_needs_the_synthesised_logic(monkeypatch, tmp_path):
+    monkeypatch.setattr(power, "LOGIC", tmp_path / "absent.sp")
+    with pytest.raises(measure.MeasureError, match="make synth"):
+        power.simulate(tmp_path, ("h", "n"))

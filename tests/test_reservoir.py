@@ -7,10 +7,11 @@ PERIOD = reservoir.CLOCK
 
 
 def test_converter_lsb_from_a_known_array():
-    # C_T of 560 units: each code moves the top plates by 64 / 560 of V_ref1, and the input LSB is vref / (560 - 64)
-    held, units = 1.17, 560
+    # C_T of 538 units: each code moves the top plates by 64 / 538 of V_ref1, and the input LSB is vref / (538 - 32)
+    held, units = 1.17, 538
     rows = [{"c8": held, "top": 32 * (15 - 2 * code) * held / units} for code in range(16)]
-    assert reservoir.converter_lsb(rows, 1.2) == pytest.approx(1.2 / (units - 64), rel=1e-9)
+    assert reservoir.converter_lsb(rows, 1.2) == pytest.approx(1.2 / (units - 32), rel=1e-9)
+    assert reservoir.converter_lsb(rows, 1.2) * 1e3 == pytest.approx(2.3715, abs=1e-4)
 
 
 def test_converter_lsb_refuses_a_rising_top():
@@ -73,3 +74,101 @@ def test_main_fails_outside_signoff(monkeypatch, tmp_path):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
     assert reservoir.main(["--folder", str(tmp_path)]) == 1
+
+
+TABLE = [round(1.2 * ((2 * n - 15) ** 2 - 1)) for n in range(16)]
+UNITS = 538
+UNIT_DROP = -80e-6
+
+
+def fake_runs(monkeypatch, excess, bend=None, c17=None):
+    """simulate replaced by a reservoir that needs excess times the table's charge, plus a bend the line can't see."""
+    runs = []
+    bend = bend or {}
+
+    def simulate(run, slots, sources):
+        runs.append((run.name, list(slots)))
+        rows = []
+        for slot in slots:
+            code = reservoir.WINDOW if slot.code is None else slot.code
+            units = reservoir.trim.bank(TABLE[code], slot.trim)
+            held = 1.17 + UNIT_DROP * (units - excess * TABLE[code]) + bend.get((slot.trim, code), 0.0)
+            row = {"c8": held, "top": 32 * (15 - 2 * code) * held / UNITS}
+            if slot.full:
+                row["c17"] = 1.19 + (c17 or {}).get(code, 0.0)
+            rows.append(row)
+        return rows, 100.0
+
+    monkeypatch.setattr(reservoir, "simulate", simulate)
+    return runs
+
+
+def test_sample_solves_from_few_codes_and_measures_every_code_at_the_solved_trim(monkeypatch, tmp_path):
+    runs = fake_runs(monkeypatch, 1.04)
+    figures, found = reservoir.search(tmp_path, None, TABLE, 1.2, corner=False)
+    assert [name for name, _ in runs] == ["solve", "trim6"]
+    assert [(slot.code, slot.trim) for slot in runs[0][1]] == [(7, 4), *[(code, 4) for code in reservoir.SOLVE_CODES], (0, 0), (15, 0)]
+    assert [slot.code for slot in runs[1][1]] == [7, *range(16)]
+    assert {slot.trim for slot in runs[1][1]} == {6} and not any(slot.full for run in runs for slot in run[1])
+    lsb = reservoir.LSB_LIMIT
+    measured = np.ptp([row["c8"] for row in found["measured"][6]])
+    assert figures["trim"] == 6 and figures["solved_trim"] == 6
+    assert figures["spread_lsb"] == pytest.approx(measured / lsb)
+    assert figures["cpu_seconds"] == 200.0
+    assert "spread_c17_lsb" not in figures and "spread_untrimmed_lsb" not in figures
+
+
+def test_sample_at_the_middle_trim_measures_it(monkeypatch, tmp_path):
+    runs = fake_runs(monkeypatch, 1.0)
+    figures, found = reservoir.search(tmp_path, None, TABLE, 1.2, corner=False)
+    assert [name for name, _ in runs] == ["solve", "trim4"]
+    assert figures["trim"] == 4 and len(found["measured"][4]) == 16
+
+
+def test_corner_runs_once_at_the_middle_trim(monkeypatch, tmp_path):
+    runs = fake_runs(monkeypatch, 1.0)
+    figures, _ = reservoir.search(tmp_path, None, TABLE, 1.2, corner=True)
+    assert [name for name, _ in runs] == ["nominal"]
+    assert figures["trim"] == 4 and figures["spread_c8_lsb"] == figures["spread_untrimmed_lsb"]
+
+
+def test_corner_measures_the_solved_trim(monkeypatch, tmp_path):
+    runs = fake_runs(monkeypatch, 1.04)
+    figures, _ = reservoir.search(tmp_path, None, TABLE, 1.2, corner=True)
+    assert [name for name, _ in runs] == ["nominal", "trim6"]
+    assert all(slot.full for slot in runs[1][1])
+    assert figures["trim"] == 6 and figures["spread_untrimmed_lsb"] > 2 * figures["spread_c8_lsb"]
+
+
+def test_search_keeps_the_measured_spread_not_the_prediction(monkeypatch, tmp_path):
+    # a bend at the solved trim that the two-setting line cannot predict
+    fake_runs(monkeypatch, 1.04, bend={(6, 3): 0.4e-3})
+    figures, _ = reservoir.search(tmp_path, None, TABLE, 1.2, corner=False)
+    lsb = reservoir.LSB_LIMIT
+    assert figures["spread_lsb"] > figures["predicted_spread_lsb"] + 0.3e-3 / lsb
+
+
+def test_corner_chooses_the_smaller_measured_spread(monkeypatch, tmp_path):
+    fake_runs(monkeypatch, 1.04, bend={(6, 3): 2e-3})
+    worse, _ = reservoir.search(tmp_path, None, TABLE, 1.2, corner=True)
+    assert worse["solved_trim"] == 6 and worse["trim"] == 4
+    assert worse["spread_c8_lsb"] == worse["spread_untrimmed_lsb"]
+    fake_runs(monkeypatch, 1.04, bend={(4, 3): 2e-3})
+    better, _ = reservoir.search(tmp_path, None, TABLE, 1.2, corner=True)
+    assert better["trim"] == 6 and better["spread_c8_lsb"] < better["spread_untrimmed_lsb"]
+
+
+def test_corner_spread_is_the_one_after_the_msb_switch_with_c17_beside_it(monkeypatch, tmp_path):
+    lsb = reservoir.LSB_LIMIT
+    runs = fake_runs(monkeypatch, 1.04, c17={2: 1e-3})
+    figures, _ = reservoir.search(tmp_path, None, TABLE, 1.2, corner=True)
+    assert all(slot.full for slot in runs[1][1])
+    assert figures["spread_c17_lsb"] == pytest.approx(1e-3 / lsb)
+    assert figures["spread_lsb"] == figures["spread_c8_lsb"] < figures["spread_c17_lsb"]
+
+
+def test_spreads_refuse_a_missing_level():
+    with pytest.raises(KeyError):
+        reservoir.spreads([{"c8": 1.17}, {"c8": 1.171}], True)
+    with pytest.raises(measure.MeasureError):
+        reservoir.spreads([{"c8": float("nan")}, {"c8": 1.171}], False)

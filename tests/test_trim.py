@@ -59,3 +59,48 @@ def test_solve_refuses_equal_trims_and_short_inputs():
         trim.solve(TABLE, (4, voltages(TABLE, 4)[:5]), (0, voltages(TABLE, 0)))
     with pytest.raises(MeasureError):
         trim.solve(TABLE, (4, [float("nan")] * 16), (0, voltages(TABLE, 0)))
+
+
+def test_solve_keeps_the_nominal_trim_within_the_margin():
+    first, second = (4, voltages(TABLE, 4, excess=1.02)), (0, voltages(TABLE, 0, excess=1.02))
+    best, spreads = trim.solve(TABLE, first, second)
+    assert best == 5
+    gain = spreads[4] - spreads[5]
+    assert trim.solve(TABLE, first, second, margin=gain * 1.01)[0] == 4
+    assert trim.solve(TABLE, second, first, margin=gain * 1.01)[0] == 4
+    assert trim.solve(TABLE, first, second, margin=gain * 0.99)[0] == 5
+    with pytest.raises(MeasureError):
+        trim.solve(TABLE, first, second, margin=-1e-6)
+
+
+def test_fill_puts_the_missing_codes_on_the_line_of_the_measured_ones():
+    full = voltages(TABLE, 4)
+    measured = {code: full[code] for code in (0, 3, 7, 12, 15)}
+    filled = trim.fill(TABLE, 4, measured)
+    assert filled == pytest.approx(full, abs=1e-9)
+    assert [filled[code] for code in measured] == [measured[code] for code in measured]
+    # a measured code off the line keeps its own voltage
+    measured[3] += 1e-3
+    assert trim.fill(TABLE, 4, measured)[3] == measured[3]
+
+
+def test_fill_then_solve_finds_the_known_trim():
+    full, second = voltages(TABLE, 4), voltages(TABLE, 0)
+    partial = [np.nan] * 16
+    partial[0], partial[15] = second[0], second[15]
+    filled = trim.fill(TABLE, 4, {code: full[code] for code in (0, 7, 15)})
+    assert trim.solve(TABLE, (4, filled), (0, partial))[0] == 6
+    filled = trim.fill(TABLE, 4, {code: voltages(TABLE, 4, excess=0.96)[code] for code in (0, 7, 15)})
+    partial[0], partial[15] = voltages(TABLE, 0, excess=0.96)[0], voltages(TABLE, 0, excess=0.96)[15]
+    assert trim.solve(TABLE, (4, filled), (0, partial))[0] == 2
+
+
+def test_fill_refuses_too_little():
+    with pytest.raises(MeasureError):
+        trim.fill(TABLE, 4, {7: 1.17, 8: 1.171})
+    with pytest.raises(MeasureError):
+        trim.fill(TABLE, 4, {})
+    with pytest.raises(MeasureError):
+        trim.fill(TABLE, 4, {0: 1.17, 16: 1.171})
+    with pytest.raises(MeasureError):
+        trim.fill(TABLE, 4, {0: float("nan"), 7: 1.171})

@@ -1,0 +1,88 @@
+"""DC bench at the trim that the test-mode reading chooses for the part, as production test sets it.
+
+The trim is solved on the whole converter from a few test-mode codes (the reservoir bench's solving run), and the
+DC deck then converts its inputs with the trim pins at that code.
+"""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from . import dcbench, measure, reservoir, tables
+
+ROOT = Path(__file__).resolve().parent.parent
+DECK = ROOT / "benches" / "dc.sp"
+DC_INPUTS = 8
+EXTRA = 2
+
+
+def replace_once(text, pattern, new, what):
+    found, count = re.subn(pattern, lambda _: new, text, flags=re.MULTILINE)
+    if count != 1:
+        raise measure.MeasureError(f"the dc deck holds {count} lines of {what}, not one")
+    return found
+
+
+def deck(run, sources, trim_code, template=None):
+    """The dc deck with the corner's header and netlists and the trim pins at trim_code."""
+    header, netlist, compiled = sources
+    cosim = reservoir.link_cosim(run, Path(compiled))
+    text = DECK.read_text() if template is None else template
+    text = replace_once(text, r"^\.lib .*$", f".include {header}\n.include {netlist}", "the kit library")
+    text = replace_once(text, r"^\.include \S*sky130_fd_sc_hd\.spice$", f".include {reservoir.CELLS}", "the kit cells")
+    text = replace_once(text, r"^\.include circuit/sapquell\.sp$", f".include {ROOT / 'circuit' / 'sapquell.sp'}", "the converter")
+    text = replace_once(text, r"^\.include benches/include/sar_control_cosim\.sp$", f".include {cosim}", "the logic")
+    text = replace_once(text, r"^\.include benches/include/fixture\.sp$", f".include {ROOT / 'benches' / 'include' / 'fixture.sp'}", "the fixture")
+    # the corner's header sets vdd and vref
+    text = replace_once(text, r"^\.param vdd=\S+ vref=\S+ (vcm=\S+)$", r".param vcm=0.6", "the supply parameters")
+    for bit in range(3):
+        level = "{vdd}" if trim_code >> bit & 1 else "0"
+        text = replace_once(text, rf"^vtrim{bit} trim{bit} 0 .*$", f"vtrim{bit} trim{bit} 0 {level}", f"trim pin {bit}")
+    text = replace_once(text, r"^\.control$", ".control\nset num_threads=1", "a control section")
+    return text.replace("$ROOT/", f"{ROOT}/")
+
+
+def convert(run, sources, trim_code):
+    """Run the dc deck; returns its table and the CPU seconds that ngspice reports."""
+    run.mkdir(parents=True, exist_ok=True)
+    (run / "run.sp").write_text(deck(run, sources, trim_code))
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run, capture_output=True, text=True, timeout=3600)
+    (run / "run.log").write_text(done.stdout + done.stderr)
+    seconds = re.findall(r"cpu_seconds\s*=\s*(\S+)", done.stdout)
+    if done.returncode != 0 or re.search(r"(?m)^\s*(Error|ERROR)\b|simulation\(s\) aborted|Timestep too small", done.stdout + done.stderr):
+        raise measure.MeasureError(f"ngspice failed in {run}; see run.log")
+    if not seconds:
+        raise measure.MeasureError(f"ngspice in {run} reported no CPU time")
+    return measure.read_table(run / "dc.txt"), float(seconds[-1])
+
+
+def measured(folder, sources):
+    solved, _, cpu = reservoir.solve_trim(folder, sources, tables.caux())
+    table, seconds = convert(folder / "dc", sources, solved)
+    rows = dcbench.conversions(table, 1)
+    if len(rows) < DC_INPUTS + EXTRA:
+        raise measure.MeasureError(f"only {len(rows)} conversions after the warm-up, {DC_INPUTS + EXTRA} wanted")
+    found = dcbench.figures(rows[:DC_INPUTS], rows[DC_INPUTS:DC_INPUTS + EXTRA])
+    return found | {"trim": solved, "cpu_seconds": cpu + seconds}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--folder", type=Path, default=Path(os.environ.get("SIGNOFF_DIR", ".")))
+    options = parser.parse_args(argv)
+
+    def figures():
+        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST") if name not in os.environ]
+        if missing:
+            raise measure.MeasureError(f"{' and '.join(missing)} not set; the bench runs under signoff")
+        sources = (os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], ROOT / "build" / "cosim" / "sar_control.vvp")
+        return measured(options.folder.resolve(), sources)
+
+    return measure.report(figures)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -7,6 +7,16 @@ full rules, LVS against the schematic, a capacitance-only extraction and the han
 netlist at the four corners. The converter's configuration simulates the same extracted netlist in every bench
 that holds the reservoir.
 
+`make extract` runs the kit's Magic extraction (`signoff extract`) and then `tools/merge_devices.py`, which
+writes build/extracted/reservoir_merged.spice: the same netlist with the parallel fingers of each transistor and
+the units of each bank bit between the same plates merged into one instance with m and mult set to their count,
+and the fingers' diffusion areas and perimeters summed and shared evenly over them. All wiring capacitors stay.
+Both configurations name that file as the extracted netlist (`extracted`), and the sign-off tool checks it against
+the schematic. Magic writes each of the 1470 fingers and units as an instance of its own, and each instance of a
+kit device expands into the device's whole set of model bins; the merged netlist holds 282 instances, and a
+whole-converter test-mode run of five conversions at tt took 133 CPU-seconds on it against 207 on Magic's, with
+the reservoir voltages within 0.055 mV of each other.
+
 The test follower is not part of this layout. It is a cell of its own (circuit/test_follower.sp) whose follower
 needs an isolated p-well in deep n-well, and it stays schematic in the converter's benches.
 
