@@ -26,8 +26,9 @@ mode, and the charge that equal gates share with the top plates on joining moves
 
 Two MSB halves a side (units 13 and 14) follow their own input during track and are grounded after the
 top-plate switch opens, so full scale is vref 512 C_u / (C_T - 32 C_u). The comparators are off the top plates
-while the arrays switch, so C_T holds the arrays, the sampler and the wiring alone. The dc bench fits ±1.2145 V
-at tt (1 LSB of 2.372 mV) and ±1.2028 to ±1.2203 V over the four corners (signoff sim, extracted reservoir).
+while the arrays switch, so C_T holds the arrays, the sampler and the wiring alone. The dc bench fits ±1.2151 V
+at tt (1 LSB of 2.373 mV) and ±1.2031 to ±1.2203 V over the four corners (dc bench at the solved trim, signoff
+sim at each corner, extracted reservoir).
 
 Reference charge
 ----------------
@@ -40,6 +41,12 @@ the first three fine decisions, so that the charge each conversion draws from vr
 Both tables are filled by `make tables` from whole-converter simulations at tt on the extracted reservoir, with the
 weight of every bank bit measured, because the wiring of each bit does not scale with its units. The C_reset
 entries follow a line in the residue fitted over three conversions in every coarse window.
+
+Over the dc bench's eight inputs and two more at both ends of coarse window 1, the
+charge that one conversion draws from vref (from its own cycle 2 to the next one's) spreads by 27.5 fC at tt,
+36.0 fC at ss_cold, 29.3 fC at ss_hot and 19.3 fC at ff_hot, against 37 fC, 0.5 LSB on C_ref (dc bench at the
+solved trim, signoff sim at each corner, extracted reservoir). At the middle trim the corners gave 39.9 to
+53.6 fC: the C_aux gain error that the trim takes up also bows the charge over the coarse code.
 
 Redundancy
 ----------
@@ -126,6 +133,18 @@ difference is the drop on C_ref. Dropping start ends the park early. A drop read
 with the drop on vres within 0.18 mV from 0 to 56 mV (test-read bench of the reservoir and its follower, tt,
 ss_cold, ss_hot and ff_hot, and the crossed corners, extracted reservoir). The follower is a cell of its own,
 outside the drawn core, because its body is an isolated p-well in deep n-well.
+
+Trim
+----
+
+The C_aux bank switches table(B1) units scaled by (46 + trim)/50 and rounded half up, so the trim sets the bank's
+gain in 2% steps. Production test reads the drop on the reservoir in test mode for coarse codes 0, 3, 7, 12 and 15
+at trim 4 and codes 0 and 15 at trim 0, takes the drop of the other codes on the line through those against the
+bank's unit count, and sets the trim that gives the smallest spread over the 16 codes; a trim other than 4 is set
+only when it gains more than 0.05 LSB. The benches do the same on the whole converter: the dc bench converts at
+the solved trim, and the reservoir bench measures the 16 codes at it. The solved trims were 3 at tt, 6 at ss_cold,
+5 at ss_hot and 0 at ff_hot (dc bench, signoff sim at each corner, extracted reservoir). The range is used from
+end to end over the corners, and at ff_hot the trim sits at its lowest code.
 
 Results
 -------

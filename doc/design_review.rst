@@ -112,7 +112,8 @@ Review of the first cut
      - the stabilization fails in part, unseen by every binding row
      - A six-bit C_reset bank whose decoder reads B1 and the first three fine decisions, filled from ordinary
        conversions at three residues in every coarse window. The dc bench counts each conversion's charge from
-       its own c2 to the next one's, so that its return and reset count with it.
+       its own c2 to the next one's, so that its return and reset count with it, and converts at the trim that
+       test mode solves for the part, because the C_aux gain error that the trim takes up also bows the charge.
      - row vref_charge_spread on the dc bench (37 fC, every corner), with two inputs at both ends of coarse
        window 1
    * - The main comparator's offset is 3.8 mV sigma at ff_hot and the quarter-size coarse one about twice
@@ -140,8 +141,11 @@ Review of the first cut
    * - The spread after trim at a trim other than the middle one was predicted from two bank settings, and
        the check on one code missed the prediction by more than the spread.
      - a binding row can pass while the trimmed part is worse
-     - The 16 codes are simulated at the chosen trim, and spread_lsb is their measured spread.
-     - reservoir bench (spread_lsb measured at the chosen trim; the prediction is printed beside it)
+     - The 16 codes are simulated at the chosen trim, and spread_lsb is their measured spread after the MSB
+       switch. A corner runs every code at the middle trim first, for the untrimmed row; a mismatch sample
+       solves the trim from five codes at the middle trim and two at trim 0, and runs the 16 codes once.
+     - reservoir bench (spread_lsb measured at the chosen trim at every corner and sample; the prediction and
+       the spread at the end of c17 are printed beside it)
 
 Below the bar of a serious fault, the same reading found that the flow took the comparator decisions 5.0 ns
 after the falling edge against 5.1 ns measured. The decision bench now measures the slowest decision at every

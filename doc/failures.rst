@@ -249,3 +249,24 @@ switch, its dummy and the bank switches, and every MIM unit, as an instance of i
 instance of a kit transistor expands into its own copy of the device's model bins. The configurations now simulate
 the extracted netlist with parallel fingers and units merged into one instance each (`make extract`), which took
 a five-conversion run from 207 to 133 CPU-seconds.
+
+Reservoir spread at the end of c17
+----------------------------------
+
+With the C_reset decoder filled for the charge of ordinary conversions, the reservoir bench's spread at the end
+of c17 in test mode reached 1.23 LSB at tt against 0.21 LSB at the end of c8 (signoff sim reservoir, tt,
+extracted reservoir). The bench had reported the larger of the two since the second review, when C_reset was
+read by B1 alone and c17 was the only place a wrong decoder showed. The decoder now reads the first three fine
+decisions as well and evens out the charge drawn from vref over a whole conversion, not V(vres) at c17, and that
+charge is a row of its own on the dc bench at every corner (vref_charge_spread). spread_lsb is now the spread
+after the MSB switch that the specification's row names, and spread_c17_lsb is printed beside it.
+
+Charge from vref bowed over the coarse code at the corners
+----------------------------------------------------------
+
+At the middle trim the charge per conversion from vref spread by 41.3 fC at ss_cold, 39.9 fC at ss_hot and
+53.6 fC at ff_hot against 37 fC, with the ends of the range against the middle and opposite in sign at ss and ff
+(dc bench, extracted reservoir). The C_aux gain that the trim corrects at each corner sets the hand-over charge
+as it sets the reservoir voltage. A part is trimmed in production test before it converts, so the dc bench now
+solves the trim from test-mode codes first (the reservoir bench's solving run) and converts at that trim, which
+gave 27.5 fC at tt (trim 3) and 19.3 fC at ff_hot (trim 0).

@@ -18,9 +18,9 @@ SAVED = " ".join(["v(clk)", "v(xdut.trk)", "v(dvalid)", *BITS, "v(inp)", "v(inn)
 CYCLES = 18
 NOMINAL_LSB = 2.4e-3
 TOLERANCE = 30
-# Each run converts a warm-up input at 0 V and then two of the four inputs. The two runs go side by side, because
-# one run of all four took 40 CPU-minutes and ended CI on its own.
-HALVES = ((-0.9, -0.3), (0.3, 0.9))
+# Each run converts a warm-up input at 0 V and then one of the four inputs, and the four runs go side by side: one
+# run of all four took 40 CPU-minutes and ended CI on its own, and two of two inputs took 29 minutes each.
+RUNS = ((-0.9,), (-0.3,), (0.3,), (0.9,))
 # the reset synchroniser delays the first conversion to the clk edge at 3.5 cycles
 FIRST = 3.5
 LOGIC = ROOT / "build" / "synth" / "sar_control.sp"
@@ -172,12 +172,12 @@ def deck(inputs, sources):
 
 
 def simulate(folder, sources):
-    """Both halves side by side; returns their tables and the CPU seconds that ngspice reports for both."""
+    """Every run side by side; returns their tables and the CPU seconds that ngspice reports for them all."""
     if not LOGIC.is_file():
         raise measure.MeasureError(f"{LOGIC} is not built; run make synth")
     started = []
-    for index, inputs in enumerate(HALVES):
-        run = folder / f"half{index}"
+    for index, inputs in enumerate(RUNS):
+        run = folder / f"run{index}"
         run.mkdir(parents=True, exist_ok=True)
         (run / "run.sp").write_text(deck(inputs, sources))
         started.append((run, subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=run, stdout=subprocess.PIPE,
@@ -211,7 +211,7 @@ def main(argv=None):
         if missing:
             raise measure.MeasureError(f"{' and '.join(missing)} not set; the bench runs under signoff")
         tables, seconds = simulate(options.folder.resolve(), (os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]))
-        return figures(tables) | {"cpu_seconds": seconds}
+        return figures(tables, count=len(RUNS[0])) | {"cpu_seconds": seconds}
 
     return measure.report(measured)
 

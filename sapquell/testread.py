@@ -23,7 +23,7 @@ PARK_CYCLES = 60
 END_CYCLES = 80
 LEAD = 4
 READ_BEFORE = 0.25
-PARTS = 2
+PARTS = 4
 MIN_DROP = 5e-3
 
 
@@ -160,7 +160,7 @@ def simulate(run, codes, sources):
 
 
 def codes_of(part):
-    """Every code, or one half of them; the two halves run side by side to shorten CI."""
+    """Every code, or one of PARTS equal parts of them, which run side by side to shorten CI."""
     if part is None:
         return list(reservoir.CODES)
     try:

@@ -166,3 +166,17 @@ def test_simulate_needs_the_synthesised_logic(monkeypatch, tmp_path):
     monkeypatch.setattr(power, "LOGIC", tmp_path / "absent.sp")
     with pytest.raises(measure.MeasureError, match="make synth"):
         power.simulate(tmp_path, ("h", "n"))
+
+
+def test_four_runs_of_one_input_each(tmp_path):
+    volts = (-0.9, -0.3, 0.3, 0.9)
+    codes = (137, 387, 637, 887)
+    tables = [measure.read_table(table(tmp_path / f"run{index}.txt", [512, code], [0.0, vin], [9e-12, 2e-12 + index * 1e-13], 3))
+              for index, (code, vin) in enumerate(zip(codes, volts))]
+    assert len(power.RUNS) == 4 and all(len(inputs) == 1 for inputs in power.RUNS)
+    for order in (tables, tables[::-1]):
+        found = power.figures(order, count=1)
+        assert found["window_ns"] == pytest.approx(4 * 18 * PERIOD * 1e9, rel=1e-9)
+        assert found["vdd_uw"] == pytest.approx(90, rel=1e-6)
+        assert found["vref_uw"] == pytest.approx(1.2 * (8e-12 + 6e-13) / (72 * PERIOD) * 1e6, rel=1e-6)
+    assert [power.figures(tables, count=1)[f"code{index}"] for index in range(4)] == list(codes)

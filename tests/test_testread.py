@@ -91,10 +91,11 @@ def test_refuses_a_track_reading_outside_track():
         testread.readings(table, reads, [0, 15])
 
 
-def test_halves_cover_every_code_once():
+def test_parts_cover_every_code_once():
     assert testread.codes_of(None) == list(range(16))
-    assert testread.codes_of("0") + testread.codes_of("1.0") == list(range(16))
-    for wrong in ("2", "-1", "half"):
+    assert testread.codes_of("0") + testread.codes_of("1.0") + testread.codes_of("2") + testread.codes_of("3.0") == list(range(16))
+    assert testread.codes_of("1") == [4, 5, 6, 7]
+    for wrong in ("4", "-1", "half"):
         with pytest.raises(measure.MeasureError):
             testread.codes_of(wrong)
 

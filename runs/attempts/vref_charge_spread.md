@@ -23,3 +23,19 @@ residue. What is left is a profile over B1 with opposite signs at ss and ff (ff_
 C_aux gain that the trim corrects at each corner sets the hand-over charge's profile over B1 in the same way as
 it sets the reservoir voltage. Next: run the dc bench at the trim that the reservoir bench chooses for its
 corner, or fill the C_reset decoder so that it also takes up that profile at the middle trim.
+
+## Attempt 2
+
+The dc bench solves the trim from test-mode codes (0, 3, 7, 12 and 15 at trim 4, 0 and 15 at trim 0) on the
+whole converter, as production test does, and converts its inputs at the solved trim.
+
+| Corner | Trim | Spread (fC) | Run |
+|---|---|---|---|
+| ff_hot | 3, set by hand | 39.5 | signoff sim of the dc deck with the trim pins at 3, extracted reservoir, fingers merged |
+| ss_cold | 5, set by hand | 30.9 | signoff sim of the dc deck with the trim pins at 5, extracted reservoir, fingers merged |
+| tt | 3, solved | 27.5 | signoff sim dc, extracted reservoir, fingers merged |
+| ss_cold | 6, solved | 36.0 | signoff sim dc, extracted reservoir, fingers merged |
+| ss_hot | 5, solved | 29.3 | signoff sim dc, extracted reservoir, fingers merged |
+| ff_hot | 0, solved | 19.3 | signoff sim dc, extracted reservoir, fingers merged |
+
+The row is met at every corner at the solved trim; ss_cold leaves 1 fC of margin.
