@@ -18,9 +18,11 @@ SAVED = " ".join(["v(clk)", "v(xdut.trk)", "v(dvalid)", *BITS, "v(inp)", "v(inn)
 CYCLES = 18
 NOMINAL_LSB = 2.4e-3
 TOLERANCE = 30
-# Each run converts a warm-up input at 0 V and then one of the four inputs, and the four runs go side by side: one
-# run of all four took 40 CPU-minutes and ended CI on its own, and two of two inputs took 29 minutes each.
-RUNS = ((-0.9,), (-0.3,), (0.3,), (0.9,))
+# Each run converts a warm-up input at 0 V and then two of the four inputs, and the two runs go side by side: one
+# run of all four took 40 CPU-minutes and ended CI on its own. Each run holds about 4.8 GB, because every
+# transistor of the logic's kit cells carries its own copy of the model bins, and four runs side by side ran a
+# 24 GB machine out of memory in CI.
+RUNS = ((-0.9, -0.3), (0.3, 0.9))
 # the reset synchroniser delays the first conversion to the clk edge at 3.5 cycles
 FIRST = 3.5
 LOGIC = ROOT / "build" / "synth" / "sar_control.sp"

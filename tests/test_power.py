@@ -168,12 +168,12 @@ def test_simulate_needs_the_synthesised_logic(monkeypatch, tmp_path):
         power.simulate(tmp_path, ("h", "n"))
 
 
-def test_four_runs_of_one_input_each(tmp_path):
+def test_runs_of_one_input_each(tmp_path):
     volts = (-0.9, -0.3, 0.3, 0.9)
     codes = (137, 387, 637, 887)
     tables = [measure.read_table(table(tmp_path / f"run{index}.txt", [512, code], [0.0, vin], [9e-12, 2e-12 + index * 1e-13], 3))
               for index, (code, vin) in enumerate(zip(codes, volts))]
-    assert len(power.RUNS) == 4 and all(len(inputs) == 1 for inputs in power.RUNS)
+    assert sorted(vin for inputs in power.RUNS for vin in inputs) == list(volts)
     for order in (tables, tables[::-1]):
         found = power.figures(order, count=1)
         assert found["window_ns"] == pytest.approx(4 * 18 * PERIOD * 1e9, rel=1e-9)
