@@ -67,16 +67,16 @@ coarse comparator is a copy of the main one, and both are joined to their top pl
      - 1.1
      - noise bench (.noise estimate for a clocked circuit); kT/C calculated
    * - Coarse threshold ratio at 448 LSB
-     - 2.2
-     - coarse bench, 0.22%, extracted reservoir
+     - 2.6
+     - coarse bench, 0.25%, CI run on commit 5a2152c
    * - Coarse and main sampling skew at Nyquist
      - 1.9
      - the plan's estimate, not simulated
    * - Coarse capacitor mismatch, coarse settling and hand-over residue
      - 2.0
      - the plan's estimate, not simulated
-   * - Total, leaving 11.6 mV
-     - 21.1
+   * - Total, leaving 11.2 mV
+     - 21.5
      -
 
 A dc run at ff_hot with the device mismatch of the worst offset sample (coarse less main -9.7 mV) and inputs
@@ -130,8 +130,9 @@ With test_en high at the start of a conversion the top plates are shorted during
 are replaced by tc3..tc0 (tc3 first) and the converter parks after cycle 8 with the reservoir isolated, for as
 long as start stays high and at most 4096 cycles. The tester reads vres_test in track and in the park; the
 difference is the drop on C_ref. Dropping start ends the park early. A drop read through the follower agrees
-with the drop on vres within 0.18 mV from 0 to 56 mV (test-read bench of the reservoir and its follower, tt,
-ss_cold, ss_hot and ff_hot, and the crossed corners, extracted reservoir). The follower is a cell of its own,
+with the drop on vres within 0.19 mV from 0 to 56 mV (test-read bench of the reservoir and its follower, tt,
+ss_cold, ss_hot and ff_hot, and the crossed corners, extracted reservoir). On the whole converter at tt the 16
+coarse codes read within 0.144 mV of the drop on vres (test_read_converter bench, extracted reservoir). The follower is a cell of its own,
 outside the drawn core, because its body is an isolated p-well in deep n-well.
 
 Trim

@@ -59,9 +59,11 @@ Plan review
      - dc bench prints handover_residue_mv at every corner; reservoir settle bench for the switch alone
    * - The locked rows need more CPU than 30 minutes on 8 cores.
      - eats the CI margin
-     - CI is budgeted by summed CPU, 240 CPU-minutes, and the reservoir bench solves the trim from two bank
-       settings and confirms it once.
-     - CI prints each run's CPU time and their sum
+     - CI is budgeted by summed CPU, 240 CPU-minutes. With the 16 codes measured at the solved trim on the
+       extracted core, the reservoir bench alone takes 316 CPU-minutes; the extracted fingers are merged, a
+       mismatch sample solves its trim from seven codes, and the long runs of the power and test-read benches
+       go side by side.
+     - CI prints each run's CPU time, their sum and the span of the runs; the sum stands in the pending list
 
 Second review
 -------------

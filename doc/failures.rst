@@ -270,3 +270,11 @@ At the middle trim the charge per conversion from vref spread by 41.3 fC at ss_c
 as it sets the reservoir voltage. A part is trimmed in production test before it converts, so the dc bench now
 solves the trim from test-mode codes first (the reservoir bench's solving run) and converts at that trim, which
 gave 27.5 fC at tt (trim 3) and 19.3 fC at ff_hot (trim 0).
+
+Power runs out of memory
+------------------------
+
+Four power simulations side by side, one input each, to shorten the tail of CI, held about 4.8 GB each, because
+every transistor of the logic's kit cells carries its own copy of the device's model bins. With the dc runs
+beside them they ran the 24 GB machine out of memory, and the kernel stopped one of them, so the power row had no
+figure. The power bench went back to two simulations of two inputs each.

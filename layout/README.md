@@ -97,8 +97,7 @@ on every bit that does not scale with it.
 | C_aux | 2.40 | 2.81 | 3.72 | 5.39 | 8.57 | 17.3 | 29.4 | 52.3 | 94.6 |
 | C_reset | 2.44 | 2.83 | 3.71 | 5.47 | 9.90 | 17.6 | | | |
 
-The part that does not scale makes the banks less than binary. A C_aux table filled from a single unit weight, as
-`make tables` does, is off by up to about 0.2 LSB of V(vres) over the 16 coarse codes of the present table once
-the best trim gain is taken out, while codes chosen on the extracted bank itself would be within about 0.05 LSB.
-Both figures are estimates from the extracted capacitances, not simulations. The table fill reads the schematic,
-so its tables do not follow this layout yet.
+The part that does not scale makes the banks less than binary, so a table filled from a single unit weight would
+be off by up to about 0.2 LSB of V(vres) over the 16 coarse codes (an estimate from the extracted capacitances).
+`make tables` therefore fills both tables on the extracted netlist with the weight of every bank bit measured in
+whole-converter runs at tt.
