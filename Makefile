@@ -60,6 +60,12 @@ build/extracted/reservoir_merged.spice: build/layout/reservoir.gds circuit/reser
 doc/reservoir_layout.png: build/layout/reservoir.gds layout/picture.py
 	PDK_ROOT=$(PDK_ROOT) klayout -zz -r layout/picture.py -rd gds=$< -rd png=$@
 
+# datasheet curves and electrical characteristics from the run folders of the last make signoff
+.PHONY: datasheet
+datasheet: doc/reservoir_layout.png
+	python3 -m sapquell.plots
+	python3 tools/characteristics.py --run "$$(git rev-parse --short HEAD)$$(git diff --quiet || echo ' with local changes')"
+
 # place and route of the logic at the slow and fast corners
 .PHONY: flow
 flow:

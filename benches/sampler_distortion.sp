@@ -1,4 +1,4 @@
-sampler distortion, coherently sampled sine near 1 MHz at full swing
+sampler distortion and device voltages, coherently sampled sine near 1 MHz and full-scale steps
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../circuit/sampler.sp
@@ -11,8 +11,10 @@ sampler distortion, coherently sampled sine near 1 MHz at full swing
 vsupply vdd 0 {vdd}
 vsignp sigp 0 sin({vcm} {amplitude} {fin})
 vsignn sign 0 sin({vcm} {-amplitude} {fin})
-rsourcep sigp vinp 100
-rsourcen sign vinn 100
+vstepp stepp sigp pulse(0 0 300n 1n 1n 499n 1000n)
+vstepn stepn sign pulse(0 0 300n 1n 1n 499n 1000n)
+rsourcep stepp vinp 100
+rsourcen stepn vinn 100
 
 * track for c0 to c3 of each conversion, logic edges of 100 ps
 vtrack trk 0 pulse(0 {vdd} 0 100p 100p {track-100p} {period})
@@ -26,26 +28,17 @@ xcoarsen ctopn 0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=140 mult=140
 
 xsampler vinp vinn topp topn ctopp ctopn trk tsh vdd 0 sampler
 
+* Gear integration, because the trapezoidal rule rang by tens of millivolts, alternating from one time point to the
+* next, on the small switch nodes after every logic edge
+.option method=gear
+
 .control
 set num_threads=1
-save topp topn ctopp ctopn vinp vinn vdd xsampler.xsidep.gate xsampler.xsidep.boost xsampler.xsidep.pgate xsampler.xsidep.bottom xsampler.xsiden.gate
+save topp topn ctopp ctopn vinp vinn vdd trk xsampler.trki xsampler.trkb xsampler.trkbl
+save xsampler.xsidep.gate xsampler.xsidep.boost xsampler.xsidep.pgate xsampler.xsidep.bottom xsampler.xsidep.shield
+save xsampler.xsiden.gate xsampler.xsiden.boost xsampler.xsiden.pgate xsampler.xsiden.bottom xsampler.xsiden.shield
 tran 0.2n 32500n
 let held_main = v(topp)-v(topn)
-
-* largest gate-source or gate-drain voltage on the boosted side, over the whole run
-let gate = v(xsampler.xsidep.gate)
-let boost = v(xsampler.xsidep.boost)
-let pgate = v(xsampler.xsidep.pgate)
-let bottom = v(xsampler.xsidep.bottom)
-let stress = abs(gate - v(vinp))
-let stress = max(stress, abs(gate - v(topp)))
-let stress = max(stress, abs(gate - bottom))
-let stress = max(stress, abs(gate - pgate))
-let stress = max(stress, abs(gate - v(vdd)))
-let stress = max(stress, abs(boost - pgate))
-let stress = max(stress, abs(boost - gate))
-let stress_max_v = vecmax(stress)
-print stress_max_v
 let held_coarse = v(ctopp)-v(ctopn)
 
 * held value 5 ns after the track edge, first conversion dropped
@@ -89,5 +82,77 @@ foreach array main coarse
   let sndr_$array = 10*log10(signal/rest)
 end
 print thd_main sfdr_main sndr_main thd_coarse sfdr_coarse sndr_coarse
+
+* stress run, a full-scale step of opposite sign into each of three tracks, on a time step fine enough for the
+* edge peaks, which last about 0.1 ns (5 ps steps raise the peak by less than 3 mV more)
+* alter takes numbers only, so the levels below repeat vcm and amplitude.
+alter @vsignp[sin] = [ 0.6 0 0 ]
+alter @vsignn[sin] = [ 0.6 0 0 ]
+alter @vstepp[pulse] = [ -0.6 0.6 300n 1n 1n 499n 1000n ]
+alter @vstepn[pulse] = [ 0.6 -0.6 300n 1n 1n 499n 1000n ]
+tran 0.01n 1150n
+
+* largest voltage between two terminals of any bootstrap device, both sides, over both runs
+* Gate to bulk is left out, because a boosted device is in inversion while its gate is high.
+foreach run tran1 tran2
+  setplot $run
+  let stress_run = 0
+  foreach side p n
+    let gate = v(xsampler.xside{$side}.gate)
+    let boost = v(xsampler.xside{$side}.boost)
+    let pgate = v(xsampler.xside{$side}.pgate)
+    let bottom = v(xsampler.xside{$side}.bottom)
+    let shield = v(xsampler.xside{$side}.shield)
+    let input = v(vin{$side})
+    let top = v(top{$side})
+    let ctop = v(ctop{$side})
+    let supply = v(vdd)
+    let tracking = v(trk)
+    let trki = v(xsampler.trki)
+    let trkb = v(xsampler.trkb)
+    let trkbl = v(xsampler.trkbl)
+
+    * pass devices
+    let stress = abs(gate - input)
+    let stress = max(stress, abs(gate - top))
+    let stress = max(stress, abs(gate - ctop))
+    let stress = max(stress, abs(input - top))
+    let stress = max(stress, abs(input - ctop))
+
+    * boost capacitor and its switches
+    let stress = max(stress, abs(gate - bottom))
+    let stress = max(stress, abs(gate - pgate))
+    let stress = max(stress, abs(gate - supply))
+    let stress = max(stress, abs(boost - pgate))
+    let stress = max(stress, abs(boost - gate))
+    let stress = max(stress, abs(boost - supply))
+    let stress = max(stress, abs(input - bottom))
+    let stress = max(stress, abs(pgate - bottom))
+    let stress = max(stress, abs(pgate - supply))
+    let stress = max(stress, abs(trki - pgate))
+    let stress = max(stress, abs(trki - bottom))
+    let stress = max(stress, abs(trki - supply))
+    let stress = max(stress, abs(trkb - pgate))
+    let stress = max(stress, abs(trkbl - bottom))
+    let stress = max(stress, abs(trkbl))
+    let stress = max(stress, abs(bottom))
+
+    * gate discharge
+    let stress = max(stress, abs(supply - shield))
+    let stress = max(stress, abs(gate - shield))
+    let stress = max(stress, abs(trkb - shield))
+    let stress = max(stress, abs(tracking - shield))
+    let stress = max(stress, abs(trkb))
+    let stress = max(stress, abs(shield))
+
+    if vecmax(stress) > stress_run
+      let stress_run = vecmax(stress)
+    end
+  end
+end
+let stress_max_v = max(tran1.stress_run, tran2.stress_run)
+let stress_over_supply_v = stress_max_v - v(vdd)[0]
+print stress_max_v stress_over_supply_v
+shell $ROOT/tools/ngspice_cpu.sh
 .endc
 .end

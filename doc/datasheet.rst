@@ -7,6 +7,58 @@ its coarse array from a local 32 pF reservoir, and an auxiliary capacitor chosen
 charge the same for every code (capacitive reference stabilization). Only the six fine bits switch between the
 reference and ground.
 
+Block diagram
+-------------
+
+::
+
+   vinp, vinn --> sampler --+--> topp, topn ---> cdac_main ---> comparator_main ---+
+                            +--> ctopp, ctopn -> cdac_coarse -> comparator_coarse -+
+   vref --> reservoir (C_ref, C_aux, C_reset, vref switch) -- vres --+--> MSB      |
+                     test_follower --> vres_test                     +--> coarse   |
+                                                                                   v
+   clk, rst_n, start, trim, test_en, tc ------------------------------> sar_control --> dout, dvalid
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - vdd, vss
+     - supply
+     - 1.7 to 1.9 V
+   * - vref
+     - input
+     - shared 1.2 V reference
+   * - vinp, vinn
+     - input
+     - differential input, common mode 0.6 V, each side 0 to 1.2 V
+   * - clk
+     - input
+     - 36 MHz conversion clock
+   * - rst_n
+     - input
+     - asynchronous reset, active low; conversions start from the third rising edge after release
+   * - start
+     - input
+     - converts back to back while high; a conversion in progress finishes when it falls
+   * - trim0..trim2
+     - input
+     - static C_aux gain trim, 2% steps from -8% (0) to +6% (7), 4 nominal
+   * - test_en, tc0..tc3
+     - input
+     - production test mode and its forced coarse code
+   * - dout0..dout9, dvalid
+     - output
+     - code, valid during cycle 17
+   * - vres_test
+     - analog output
+     - source follower on the reservoir in test mode; the tester sinks its bias current
+
 Operation
 ---------
 
@@ -18,6 +70,38 @@ reservoir returns to the reference, and cycles 10 to 16 hold the seven decisions
 weights 16, 16, 8, 4, 2 and 1 LSB give ±16 LSB of redundancy around the coarse window. In cycle 17 C_aux leaves,
 the arrays return to their track state, C_reset joins the isolated reservoir and the code is registered:
 D = 64 B1 + 32 + 16 d0 + 16 d1 + 8 d2 + 4 d3 + 2 d4 + d5 + (d6 - 1)/2, clipped to 0 to 1023, with d = ±1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cycle
+     - Sampler
+     - Arrays and reservoir
+     - Comparators
+   * - 0 to 3
+     - tracks
+     - reservoir on vref, arrays in track state
+     - shorted, off the top plates
+   * - 4 to 7
+     - holds
+     - coarse array switches from the isolated reservoir
+     - coarse joined, one decision a cycle
+   * - 8
+     - holds
+     - MSB units switch by B1, C_aux(B1) joins the reservoir
+     - shorted
+   * - 9
+     - holds
+     - reservoir returns to vref (hand-over)
+     - shorted
+   * - 10 to 16
+     - holds
+     - fine groups switch between vref and ground
+     - main joined, one decision a cycle
+   * - 17
+     - holds
+     - C_aux leaves, arrays return, C_reset joins the isolated reservoir, code registered
+     - shorted
 
 Each comparator is joined to its top plates only while it decides, the coarse one in cycles 4 to 7 and the main
 one in cycles 10 to 16, and its two inputs are shorted together otherwise. The gate charge of the input pairs,
@@ -83,46 +167,6 @@ A dc run at ff_hot with the device mismatch of the worst offset sample (coarse l
 across the outer coarse thresholds gave monotonic codes and 1.02 LSB of largest error after the fit (recorded
 outside CI in runs/redundancy).
 
-Pins
-----
-
-.. list-table::
-   :header-rows: 1
-
-   * - Pin
-     - Direction
-     - Description
-   * - vdd, vss
-     - supply
-     - 1.7 to 1.9 V
-   * - vref
-     - input
-     - shared 1.2 V reference
-   * - vinp, vinn
-     - input
-     - differential input, common mode 0.6 V, each side 0 to 1.2 V
-   * - clk
-     - input
-     - 36 MHz conversion clock
-   * - rst_n
-     - input
-     - asynchronous reset, active low; conversions start from the third rising edge after release
-   * - start
-     - input
-     - converts back to back while high; a conversion in progress finishes when it falls
-   * - trim0..trim2
-     - input
-     - static C_aux gain trim, 2% steps from -8% (0) to +6% (7), 4 nominal
-   * - test_en, tc0..tc3
-     - input
-     - production test mode and its forced coarse code
-   * - dout0..dout9, dvalid
-     - output
-     - code, valid during cycle 17
-   * - vres_test
-     - analog output
-     - source follower on the reservoir in test mode; the tester sinks its bias current
-
 Test mode
 ---------
 
@@ -147,7 +191,81 @@ the solved trim, and the reservoir bench measures the 16 codes at it. The solved
 5 at ss_hot and 0 at ff_hot (dc bench, signoff sim at each corner, extracted reservoir). The range is used from
 end to end over the corners, and at ff_hot the trim sits at its lowest code.
 
-Results
--------
+Model
+-----
 
-The results table, with the run behind each figure, is kept in the project's README.
+The Python model (`sapquell/model.py`) converts in charge, side by side, and reads the arrays from the netlist
+that it is given: every MIM capacitor's units, which switch moves its bottom plate and from which rail. The
+coarse search, the MSB switch, the fine search and the code formula follow the control exactly. Its parameters
+come from block simulations that the model bench runs at the same corner with the corner's header and netlists:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Block simulation
+   * - unit capacitance, top-plate capacitance of both arrays and their parasitic share
+     - AC run of the arrays with the sampler holding and the comparators' joins open (benches/model_top_plates.sp)
+   * - unit capacitor mismatch
+     - 400 kit MIM units with the kit's mismatch on, one fixed seed
+   * - main and coarse comparator input noise and gate load
+     - .noise of the comparator bench, an estimate for a clocked circuit
+   * - sampler gain and harmonics 2 to 7
+     - 32-sample coherent transient near 1 MHz at 756 mV rms (benches/model_sampler.sp)
+   * - reservoir drop after the MSB switch and what the hand-over leaves on vres and vref
+     - the reservoir as the configuration simulates it (the extracted core), with the MSB charge drawn by C_aux units (benches/model_handover.sp)
+
+kT/C is drawn for every conversion from the sampled capacitance and the corner's temperature. Comparator offsets
+are zero, as in the schematic without device mismatch. The reservoir voltage after the MSB switch is the
+block simulation's drop with the specification's 0.5 LSB spread laid over the coarse codes as a worst case,
+alternating from code to code, because the reservoir bench measures the spread but not its profile in every
+part.
+
+sndr_db is the lowest SNDR of 100 seeded capacitor-mismatch draws for a 756 mV rms sine at bin 1919 of a
+4096-sample coherent record (0.937 MHz at 2 MS/s), with kT/C and comparator noise drawn for every conversion.
+inl_lsb and dnl_lsb are the mean plus three standard deviations of the peak INL and DNL of 1000 seeded draws of
+capacitor mismatch, untrimmed, against a least-squares line through the transition levels, which are found by
+bisection. Every LSB figure counts the smaller of 2.34 mV and the converter's own LSB. The dc bench runs the
+same block simulations at its corner and prints the largest code difference between the model and the
+transistors on its eight inputs (model_difference_lsb), with nothing fitted between them.
+
+Electrical characteristics
+--------------------------
+
+The table holds every row of the specification and of the project at the corners and mismatch samples that each
+row names, with the least, typical (tt, no mismatch) and greatest value over them. The last column says whether a
+figure comes from the model, from schematic blocks, or from a bench that simulates the extracted reservoir with
+schematic blocks around it (extracted). A row whose figure misses its limit is listed, with its reason, in the
+project's pending list.
+
+.. include:: characteristics.rst
+
+Curves
+------
+
+.. figure:: codes.png
+
+   Codes of the dc bench's eight inputs at every corner, and their error after an offset and gain fit
+   (transistors, extracted reservoir, at the trim that test mode solves).
+
+.. figure:: model_linearity.png
+
+   INL and DNL of one seeded capacitor-mismatch draw, untrimmed (model at tt).
+
+.. figure:: model_spectrum.png
+
+   Spectrum of one 4096-sample record of a 756 mV rms sine at 0.937 MHz with one mismatch draw, kT/C and
+   comparator noise (model at tt).
+
+.. figure:: reservoir_trim.png
+
+   V(vres) at the end of cycle 8, after the MSB switch, over the 16 coarse codes at the middle trim and at the
+   chosen trim, at every corner (reservoir bench, extracted reservoir).
+
+.. figure:: reservoir_layout.png
+
+   Drawn reservoir core: C_ref, the C_aux and C_reset banks with their switches and drivers, and the vref switch
+   with its dummy.
+
+The curves and the characteristics table are written by `make datasheet` from the run folders of the last
+`make signoff`.

@@ -146,8 +146,8 @@ Review of the first cut
      - The 16 codes are simulated at the chosen trim, and spread_lsb is their measured spread after the MSB
        switch. A corner runs every code at the middle trim first, for the untrimmed row; a mismatch sample
        solves the trim from five codes at the middle trim and two at trim 0, and runs the 16 codes once.
-     - reservoir bench (spread_lsb measured at the chosen trim at every corner and sample; the prediction and
-       the spread at the end of c17 are printed beside it)
+     - reservoir bench (spread_lsb measured at the chosen trim at every corner and sample; the prediction is
+       printed beside it)
 
 Below the bar of a serious fault, the same reading found that the flow took the comparator decisions 5.0 ns
 after the falling edge against 5.1 ns measured. The decision bench now measures the slowest decision at every

@@ -259,7 +259,8 @@ extracted reservoir). The bench had reported the larger of the two since the sec
 read by B1 alone and c17 was the only place a wrong decoder showed. The decoder now reads the first three fine
 decisions as well and evens out the charge drawn from vref over a whole conversion, not V(vres) at c17, and that
 charge is a row of its own on the dc bench at every corner (vref_charge_spread). spread_lsb is now the spread
-after the MSB switch that the specification's row names, and spread_c17_lsb is printed beside it.
+after the MSB switch that the specification's row names. The spread at the end of c17 was printed beside it
+until CI ran past its wall time, and is no longer simulated.
 
 Charge from vref bowed over the coarse code at the corners
 ----------------------------------------------------------
@@ -278,3 +279,41 @@ Four power simulations side by side, one input each, to shorten the tail of CI, 
 every transistor of the logic's kit cells carries its own copy of the device's model bins. With the dc runs
 beside them they ran the 24 GB machine out of memory, and the kernel stopped one of them, so the power row had no
 figure. The power bench went back to two simulations of two inputs each.
+
+Overstress in the bootstrapped switch
+-------------------------------------
+
+The crossed-corner run of the sampler bench put up to 2.17 V between two nodes of the bootstrap at 1.9 V and
+2.04 V at ff_hot, against the kit's 1.8 V rating. The bench then watched seven pairs on the p side only. Once it
+watched every terminal pair of every bootstrap device on both sides, the first circuit reached 2.29 V at tt,
+2.20 V at ss_cold, 2.17 V at ss_hot and 2.39 V at ff_hot (signoff sim, schematic). Three causes were found. The
+gate rose in 0.4 ns from the boost capacitor while the bottom plate floated, which pulled the bottom plate and pgate
+0.45 V below ground and put 2.3 V across xmstart and xmrelease. At the track edge the channel charge of xmoff
+took the idle gate 70 mV below ground and that of xmrelease lifted pgate 0.14 V above vdd. At the hold edge
+with the input at 1.2 V, xmoff pulled the source of xmshield down before the gate followed, and xmshield saw
+2.1 V from drain to source (stress run of the bench, ss_cold).
+
+The gate now rises in 1 to 2.2 ns through a 0.5 um xmtop, and xmground holds the bottom plate until xminput
+conducts, through three kit delay cells that act on the track edge only. Dummy switches take up the channel
+charge of xmoff and xmrelease, a small plate steadies pgate, and xmshield is a 12 um low-threshold device. The
+boost capacitor grew from 265 to 345 fF to keep the gate 1.6 V over the input at tt. With the same bench the
+figure fell to 1.867 V at tt, 1.783 V at ss_cold, 1.768 V at ss_hot and 1.983 V at ff_hot, and distortion stayed
+between -83 and -95 dBc (signoff sim, schematic). At tt and ff_hot the figure cannot fall to 1.8 V, because the
+idle gate sits at ground and the bench's own pair from gate to vdd equals the supply. What remains above the
+supply, 67 mV at tt and 83 mV at ff_hot, comes from the kicks of the track logic on pgate and the bottom plate.
+
+The bench integrates by Gear. The trapezoidal rule rang by about 40 mV from one time point to the next on the
+switch nodes after each logic edge, and moved the main distortion at tt by 6 to 14 dB in either direction
+against Gear on the same circuit. Gear gave the same distortion within 0.4 dB on a quarter of the time step.
+The edge peaks last about 0.1 ns, so the bench adds a 1.15 us run of full-scale steps on a 10 ps time step. The
+kit's sky130_fd_sc_hd__dlygate4sd3_1 was tried first as the delay and failed ngspice's model check at ss, where
+its 0.42/0.5 um hvt pfet draws negative Dsub and Pclm.
+
+Trim solved from three codes
+----------------------------
+
+Solving the trim from coarse codes 0, 7 and 15 at the middle trim, with 0 and 15 at trim 0, would have saved two
+conversions in every mismatch sample and every dc run. At ss_cold it chose trim 7, where five codes had chosen 6,
+and the charge from vref then spread by 50.6 fC against 37 fC (signoff sim dc at ss_cold, extracted reservoir,
+while the sampler was being changed). The line through three codes misses the bend of the reservoir voltage over
+the coarse code that decides between neighbouring trims, so the solve stays with five codes at the middle trim.

@@ -1,11 +1,9 @@
 """Decks of ordinary conversions on the whole converter, with the logic in d_cosim and the inputs stepped between samples."""
 
 import os
-import re
-import subprocess
 from pathlib import Path
 
-from . import measure, reservoir
+from . import measure, ngspice, reservoir
 
 ROOT = Path(__file__).resolve().parent.parent
 CYCLES = 18
@@ -39,11 +37,7 @@ def deck(run, inputs, sources, saved=(), trim=4, table="conversions.txt"):
     columns = " ".join([*SAVED, *saved])
     return "\n".join([
         "* sapquell conversions",
-        f".include {header}",
-        f".include {netlist}",
-        f".include {reservoir.CELLS}",
-        f".include {ROOT / 'circuit' / 'sapquell.sp'}",
-        f".include {cosim}",
+        *ngspice.converter_includes(header, netlist, cosim),
         f".param tclk={reservoir.CLOCK:.8g} vcm=0.6",
         f".include {ROOT / 'benches' / 'include' / 'fixture.sp'}",
         "vrst rst_n 0 pwl(0 0 40n 0 40.1n {vdd})",
@@ -63,7 +57,7 @@ def deck(run, inputs, sources, saved=(), trim=4, table="conversions.txt"):
         "set wr_singlescale",
         "set wr_vecnames",
         f"wrdata {table} {columns}",
-        f"shell {ROOT / 'tools' / 'ngspice_cpu.sh'}",
+        ngspice.CPU_LINE,
         ".endc",
         ".end",
         ""])
@@ -71,22 +65,11 @@ def deck(run, inputs, sources, saved=(), trim=4, table="conversions.txt"):
 
 def start(run, inputs, sources, saved=(), trim=4, table="conversions.txt"):
     """Write the deck into its own folder and start ngspice on it; wait on the process with finish."""
-    run.mkdir(parents=True, exist_ok=True)
-    (run / "run.sp").write_text(deck(run, inputs, sources, saved, trim, table))
-    log = open(run / "run.log", "w")
     environment = os.environ | {"SPICE_USERINIT_DIR": str(Path(sources[0]).parent)}
-    return subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=run, env=environment, stdout=log, stderr=subprocess.STDOUT)
+    return ngspice.start(run, deck(run, inputs, sources, saved, trim, table), environment)
 
 
 def finish(run, process, table="conversions.txt", timeout=3600):
     """The table of a started run, once ngspice has ended cleanly, and the CPU seconds it reports."""
-    try:
-        status = process.wait(timeout=timeout)
-    except subprocess.TimeoutExpired:
-        process.kill()
-        raise measure.MeasureError(f"ngspice in {run} ran past {timeout} s") from None
-    text = (run / "run.log").read_text()
-    if status != 0 or re.search(r"(?m)^\s*(Error|ERROR)\b|simulation\(s\) aborted|Timestep too small", text):
-        raise measure.MeasureError(f"ngspice failed in {run}; see run.log")
-    seconds = re.findall(r"cpu_seconds\s*=\s*(\S+)", text)
-    return measure.read_table(run / table), float(seconds[-1]) if seconds else 0.0
+    seconds = ngspice.finish(run, process, timeout)
+    return measure.read_table(run / table), seconds

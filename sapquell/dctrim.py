@@ -5,13 +5,14 @@ DC deck then converts its inputs with the trim pins at that code.
 """
 
 import argparse
+import json
 import os
+import resource
 import re
-import subprocess
 import sys
 from pathlib import Path
 
-from . import dcbench, measure, reservoir, tables
+from . import dcbench, measure, model, ngspice, reservoir, tables
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "dc.sp"
@@ -32,7 +33,7 @@ def deck(run, sources, trim_code, template=None):
     cosim = reservoir.link_cosim(run, Path(compiled))
     text = DECK.read_text() if template is None else template
     text = replace_once(text, r"^\.lib .*$", f".include {header}\n.include {netlist}", "the kit library")
-    text = replace_once(text, r"^\.include \S*sky130_fd_sc_hd\.spice$", f".include {reservoir.CELLS}", "the kit cells")
+    text = replace_once(text, r"^\.include \S*sky130_fd_sc_hd\.spice$", f".include {ngspice.CELLS}", "the kit cells")
     text = replace_once(text, r"^\.include circuit/sapquell\.sp$", f".include {ROOT / 'circuit' / 'sapquell.sp'}", "the converter")
     text = replace_once(text, r"^\.include benches/include/sar_control_cosim\.sp$", f".include {cosim}", "the logic")
     text = replace_once(text, r"^\.include benches/include/fixture\.sp$", f".include {ROOT / 'benches' / 'include' / 'fixture.sp'}", "the fixture")
@@ -47,25 +48,39 @@ def deck(run, sources, trim_code, template=None):
 
 def convert(run, sources, trim_code):
     """Run the dc deck; returns its table and the CPU seconds that ngspice reports."""
-    run.mkdir(parents=True, exist_ok=True)
-    (run / "run.sp").write_text(deck(run, sources, trim_code))
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run, capture_output=True, text=True, timeout=3600)
-    (run / "run.log").write_text(done.stdout + done.stderr)
-    seconds = re.findall(r"cpu_seconds\s*=\s*(\S+)", done.stdout)
-    if done.returncode != 0 or re.search(r"(?m)^\s*(Error|ERROR)\b|simulation\(s\) aborted|Timestep too small", done.stdout + done.stderr):
-        raise measure.MeasureError(f"ngspice failed in {run}; see run.log")
-    if not seconds:
-        raise measure.MeasureError(f"ngspice in {run} reported no CPU time")
-    return measure.read_table(run / "dc.txt"), float(seconds[-1])
+    seconds = ngspice.run(run, deck(run, sources, trim_code))
+    return measure.read_table(run / "dc.txt"), seconds
 
 
-def measured(folder, sources):
+def model_difference(folder, sources, rows):
+    """Largest difference in codes between the model, with its parameters from block simulations at this corner,
+    and the transistors on the DC inputs. Nothing is fitted between the two."""
+    header, netlist, _ = sources
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    parameters = model.block_parameters(folder, header, netlist)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    predicted = model.dc_codes([row["vin"] for row in rows], parameters)
+    if len(predicted) != len(rows):
+        raise measure.MeasureError(f"the model gave {len(predicted)} codes for {len(rows)} inputs")
+    differences = [int(code) - row["code"] for code, row in zip(predicted, rows)]
+    worst, _ = measure.worst_magnitude(differences)
+    seconds = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    return {"model_difference_lsb": abs(worst), "model_difference_signed_lsb": worst, "model_cpu_seconds": seconds}
+
+
+def measured(folder, sources, corner=True):
+    """The DC figures at the solved trim; at a corner without mismatch, the model's difference too."""
     solved, _, cpu = reservoir.solve_trim(folder, sources, tables.caux())
     table, seconds = convert(folder / "dc", sources, solved)
     rows = dcbench.conversions(table, 1)
     if len(rows) < DC_INPUTS + EXTRA:
         raise measure.MeasureError(f"only {len(rows)} conversions after the warm-up, {DC_INPUTS + EXTRA} wanted")
     found = dcbench.figures(rows[:DC_INPUTS], rows[DC_INPUTS:DC_INPUTS + EXTRA])
+    kept = [{"vin": row["vin"], "code": row["code"]} for row in rows[:DC_INPUTS + EXTRA]]
+    (folder / "conversions.json").write_text(json.dumps({"dc": kept[:DC_INPUTS], "extra": kept[DC_INPUTS:], "trim": solved}))
+    if corner:
+        found |= model_difference(folder / "model", sources, rows[:DC_INPUTS])
+        seconds += found["model_cpu_seconds"]
     return found | {"trim": solved, "cpu_seconds": cpu + seconds}
 
 
@@ -79,7 +94,7 @@ def main(argv=None):
         if missing:
             raise measure.MeasureError(f"{' and '.join(missing)} not set; the bench runs under signoff")
         sources = (os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], ROOT / "build" / "cosim" / "sar_control.vvp")
-        return measured(options.folder.resolve(), sources)
+        return measured(options.folder.resolve(), sources, corner=not os.environ.get("SIGNOFF_SEED"))
 
     return measure.report(figures)
 

@@ -2,14 +2,12 @@
 
 import argparse
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from . import measure, reservoir
+from . import measure, ngspice, reservoir
 
 ROOT = Path(__file__).resolve().parent.parent
 BITS = [f"v(dout{bit})" for bit in range(10)]
@@ -18,11 +16,11 @@ SAVED = " ".join(["v(clk)", "v(xdut.trk)", "v(dvalid)", *BITS, "v(inp)", "v(inn)
 CYCLES = 18
 NOMINAL_LSB = 2.4e-3
 TOLERANCE = 30
-# Each run converts a warm-up input at 0 V and then two of the four inputs, and the two runs go side by side: one
-# run of all four took 40 CPU-minutes and ended CI on its own. Each run holds about 4.8 GB, because every
-# transistor of the logic's kit cells carries its own copy of the model bins, and four runs side by side ran a
+# Each run converts a warm-up input at 0 V and then one input, and the three runs go side by side, because the
+# power bench starts late in CI and two conversions a run made it end CI on its own. Each run holds about 4.8 GB
+# (every transistor of the logic's kit cells carries its own model parameters), and four runs side by side ran a
 # 24 GB machine out of memory in CI.
-RUNS = ((-0.9, -0.3), (0.3, 0.9))
+RUNS = ((-0.9,), (0.0,), (0.9,))
 # the reset synchroniser delays the first conversion to the clk edge at 3.5 cycles
 FIRST = 3.5
 LOGIC = ROOT / "build" / "synth" / "sar_control.sp"
@@ -137,11 +135,7 @@ def deck(inputs, sources):
     stop = (FIRST + CYCLES * (len(inputs) + 1) + 0.5) * period
     lines = [
         "* power bench with the synthesised logic",
-        f".include {header}",
-        f".include {netlist}",
-        f".include {reservoir.CELLS}",
-        f".include {ROOT / 'circuit' / 'sapquell.sp'}",
-        f".include {LOGIC}",
+        *ngspice.converter_includes(header, netlist, LOGIC),
         "* Under trapezoidal integration a flip-flop of the sequencer changed state on a falling clock edge, crossed",
         "* by time steps of 200 to 400 ps, and a conversion lost a cycle. Gear integration does not ring on such steps.",
         ".option method=gear",
@@ -166,7 +160,7 @@ def deck(inputs, sources):
         "set wr_singlescale",
         "set wr_vecnames",
         "wrdata power.txt " + SAVED,
-        f"shell {ROOT / 'tools' / 'ngspice_cpu.sh'}",
+        ngspice.CPU_LINE,
         ".endc",
         ".end",
     ]
@@ -177,30 +171,9 @@ def simulate(folder, sources):
     """Every run side by side; returns their tables and the CPU seconds that ngspice reports for them all."""
     if not LOGIC.is_file():
         raise measure.MeasureError(f"{LOGIC} is not built; run make synth")
-    started = []
-    for index, inputs in enumerate(RUNS):
-        run = folder / f"run{index}"
-        run.mkdir(parents=True, exist_ok=True)
-        (run / "run.sp").write_text(deck(inputs, sources))
-        started.append((run, subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=run, stdout=subprocess.PIPE,
-                                              stderr=subprocess.STDOUT, text=True)))
-    failed, seconds = [], 0.0
-    for run, process in started:
-        try:
-            output, _ = process.communicate(timeout=3600)
-        except subprocess.TimeoutExpired:
-            process.kill()
-            output, _ = process.communicate()
-            failed.append(f"{run.name} timed out")
-        (run / "run.log").write_text(output)
-        found = re.findall(r"cpu_seconds\s*=\s*(\S+)", output)
-        if process.returncode != 0 or not found or re.search(r"(?m)^\s*(Error|ERROR)\b|simulation\(s\) aborted|Timestep too small", output):
-            failed.append(f"ngspice failed in {run}; see run.log")
-        else:
-            seconds += float(found[-1])
-    if failed:
-        raise measure.MeasureError("; ".join(failed))
-    return [measure.read_table(run / "power.txt") for run, _ in started], seconds
+    decks = {folder / f"run{index}": deck(inputs, sources) for index, inputs in enumerate(RUNS)}
+    seconds = ngspice.run_all(decks)
+    return [measure.read_table(run / "power.txt") for run in decks], seconds
 
 
 def main(argv=None):

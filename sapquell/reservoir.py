@@ -2,15 +2,15 @@
 
 import argparse
 import dataclasses
+import json
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from . import measure, tables, trim
+from . import measure, ngspice, tables, trim
 
 ROOT = Path(__file__).resolve().parent.parent
 CLOCK = 1 / 36e6
@@ -29,7 +29,6 @@ TRIM_MARGIN_LSB = 0.05
 WINDOW_MIDDLE = 64 * WINDOW + 32 - 512
 LEAD = 4
 FOLLOWING_UNITS = 32
-CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 
 @dataclasses.dataclass(frozen=True)
@@ -106,11 +105,7 @@ def deck(run, slots, sources):
     negative = pwl([(time, f"{{vcm-{level / 2:.6g}}}") for time, level in differential])
     lines = [
         "* reservoir bench",
-        f".include {header}",
-        f".include {netlist}",
-        f".include {CELLS}",
-        f".include {ROOT / 'circuit' / 'sapquell.sp'}",
-        f".include {cosim}",
+        *ngspice.converter_includes(header, netlist, cosim),
         f".param tclk={CLOCK:.8g} vcm=0.6",
         f".include {ROOT / 'benches' / 'include' / 'fixture.sp'}",
         *[f"v{name} {name} 0 {pin.text()}" for name, pin in pins.items()],
@@ -126,7 +121,7 @@ def deck(run, slots, sources):
         "set wr_singlescale",
         "set wr_vecnames",
         "wrdata reservoir.txt " + SAVED,
-        f"shell {ROOT / 'tools' / 'ngspice_cpu.sh'}",
+        ngspice.CPU_LINE,
         ".endc",
         ".end",
     ]
@@ -137,6 +132,7 @@ def link_cosim(run, built):
     """The logic's deck with its compiled model linked into the run folder, because ngspice lowers the case of sim_args."""
     if not built.is_file():
         raise measure.MeasureError(f"{built} is not built; run make cosim")
+    run.mkdir(parents=True, exist_ok=True)
     link = run / built.name
     link.unlink(missing_ok=True)
     link.symlink_to(built.resolve())
@@ -151,14 +147,8 @@ def link_cosim(run, built):
 
 def simulate(run, slots, sources):
     """Run one deck in its own folder; returns the levels of each slot and the CPU seconds that ngspice reports."""
-    run.mkdir(parents=True, exist_ok=True)
-    (run / "run.sp").write_text(deck(run, slots, sources))
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run, capture_output=True, text=True, timeout=3600)
-    (run / "run.log").write_text(done.stdout + done.stderr)
-    seconds = re.findall(r"cpu_seconds\s*=\s*(\S+)", done.stdout)
-    if done.returncode != 0 or re.search(r"(?m)^\s*(Error|ERROR)\b|simulation\(s\) aborted|Timestep too small", done.stdout + done.stderr):
-        raise measure.MeasureError(f"ngspice failed in {run}; see run.log")
-    return levels(measure.read_table(run / "reservoir.txt"), slots), float(seconds[-1]) if seconds else 0.0
+    seconds = ngspice.run(run, deck(run, slots, sources))
+    return levels(measure.read_table(run / "reservoir.txt"), slots), seconds
 
 
 def levels(table, slots):
@@ -195,28 +185,26 @@ def converter_lsb(rows, reference):
     return reference * share / (1 - FOLLOWING_UNITS * share)
 
 
-def spreads(rows, full):
-    """Spread of V(vres) over the codes at the end of c8, and at the end of c17 where the slots ran that far."""
-    at_c8, _, _ = measure.spread([row["c8"] for row in rows])
-    at_c17, _, _ = measure.spread([row["c17"] for row in rows]) if full else (0.0, 0, 0)
-    return at_c8, at_c17
+def spread(rows):
+    """Spread of V(vres) over the codes at the end of c8."""
+    found, _, _ = measure.spread([row["c8"] for row in rows])
+    return found
 
 
 def search(folder, sources, table, reference, corner=True):
-    """The trim solved and the 16 codes measured at it; corner runs also give the untrimmed spread and c17.
+    """The trim solved and the 16 codes measured at it; corner runs also give the untrimmed spread.
 
-    The spread is that of V(vres) at the end of c8, after the MSB switch. At a corner every code runs to the end of
-    c17 at the middle trim, with the outer codes at a second trim and one ordinary conversion. The trim is solved
-    from them, every code runs again at the solved trim when that differs, and the smaller measured spread of the
-    two sets the trim. The spread at the end of c17 is printed beside it; the C_reset decoder is filled for the
-    charge that ordinary conversions draw from vref (row vref_charge_spread), not for V(vres) at c17 in test mode. A mismatch sample solves the trim from a few codes
-    and runs the 16 codes once, at the solved trim, to the end of c8. The spread is never a predicted one. The
-    first conversion of a run is left out, because it reads about 1.2 mV high (ss_cold).
+    The spread is that of V(vres) at the end of c8, after the MSB switch. At a corner every code runs at the middle
+    trim, with the outer codes at a second trim and one ordinary conversion. The trim is solved from them, every
+    code runs again at the solved trim when that differs, and the smaller measured spread of the two sets the trim.
+    A mismatch sample solves the trim from a few codes and runs the 16 codes once, at the solved trim. The spread
+    is never a predicted one. The first conversion of a run is left out, because it reads about 1.2 mV high
+    (ss_cold).
     """
     if not corner:
         return sample_search(folder, sources, table, reference)
     nominal = trim.NOMINAL_TRIM
-    slots = [Slot(REFERENCE_CODE, nominal, True)] + [Slot(code, nominal, True) for code in CODES]
+    slots = [Slot(REFERENCE_CODE, nominal, False)] + [Slot(code, nominal, False) for code in CODES]
     slots += [Slot(code, SECOND_TRIM, False) for code in SECOND_CODES]
     slots.append(Slot(None, nominal, True, WINDOW_MIDDLE * 2.4e-3 * reference / 1.2))
     found, cpu = simulate(folder / "nominal", slots, sources)
@@ -231,19 +219,16 @@ def search(folder, sources, table, reference, corner=True):
                                    TRIM_MARGIN_LSB * lsb)
 
     if solved != nominal:
-        again = [Slot(REFERENCE_CODE, solved, True)] + [Slot(code, solved, True) for code in CODES]
+        again = [Slot(REFERENCE_CODE, solved, False)] + [Slot(code, solved, False) for code in CODES]
         rows, seconds = simulate(folder / f"trim{solved}", again, sources)
         measured[solved] = rows[1:]
         cpu += seconds
 
-    spread = {number: spreads(rows, True) for number, rows in measured.items()}
-    chosen = min(spread, key=lambda number: (spread[number][0], abs(number - nominal)))
-    at_c8, at_c17 = spread[chosen]
+    spreads = {number: spread(rows) for number, rows in measured.items()}
+    chosen = min(spreads, key=lambda number: (spreads[number], abs(number - nominal)))
     figures = {
-        "spread_lsb": at_c8 / lsb,
-        "spread_c8_lsb": at_c8 / lsb,
-        "spread_c17_lsb": at_c17 / lsb,
-        "spread_untrimmed_lsb": spread[nominal][0] / lsb,
+        "spread_lsb": spreads[chosen] / lsb,
+        "spread_untrimmed_lsb": spreads[nominal] / lsb,
         "predicted_spread_lsb": predicted[solved] / lsb,
         "trim": chosen,
         "solved_trim": solved,
@@ -280,10 +265,8 @@ def sample_search(folder, sources, table, reference):
     cpu += seconds
     own = converter_lsb(rows, reference)
     lsb = min(LSB_LIMIT, own)
-    at_c8, _ = spreads(rows, False)
     figures = {
-        "spread_lsb": at_c8 / lsb,
-        "spread_c8_lsb": at_c8 / lsb,
+        "spread_lsb": spread(rows) / lsb,
         "predicted_spread_lsb": predicted[solved] / lsb,
         "trim": solved,
         "solved_trim": solved,
@@ -305,7 +288,10 @@ def main(argv=None):
             raise measure.MeasureError(f"{' and '.join(missing)} not set; the bench runs under signoff")
         sources = (os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], ROOT / "build" / "cosim" / "sar_control.vvp")
         corner = not os.environ.get("SIGNOFF_SEED")
-        figures, _ = search(options.folder.resolve(), sources, tables.caux(), float(os.environ.get("SIGNOFF_VREF", "1.2")), corner)
+        folder = options.folder.resolve()
+        figures, found = search(folder, sources, tables.caux(), float(os.environ.get("SIGNOFF_VREF", "1.2")), corner)
+        levels = {str(number): [row["c8"] for row in rows] for number, rows in found["measured"].items()}
+        (folder / "levels.json").write_text(json.dumps({"c8": levels, "trim": figures["trim"], "lsb_mv": figures["lsb_mv"]}))
         return figures
 
     return measure.report(measured)

@@ -2,14 +2,12 @@
 
 import argparse
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from . import measure, reservoir, trim
+from . import measure, ngspice, reservoir, trim
 
 ROOT = Path(__file__).resolve().parent.parent
 CLOCK = reservoir.CLOCK
@@ -67,11 +65,7 @@ def deck(run, codes, sources):
     # the reading error of a two-code trial at tt by 4 uV.
     lines = [
         "* test-mode reading through the follower",
-        f".include {header}",
-        f".include {netlist}",
-        f".include {reservoir.CELLS}",
-        f".include {ROOT / 'circuit' / 'sapquell.sp'}",
-        f".include {cosim}",
+        *ngspice.converter_includes(header, netlist, cosim),
         f".param tclk={CLOCK:.8g} vcm=0.6",
         "vdd vdd 0 {vdd}",
         "vss vss 0 0",
@@ -97,7 +91,7 @@ def deck(run, codes, sources):
         "set wr_singlescale",
         "set wr_vecnames",
         "wrdata test_read.txt " + SAVED,
-        f"shell {ROOT / 'tools' / 'ngspice_cpu.sh'}",
+        ngspice.CPU_LINE,
         ".endc",
         ".end",
     ]
@@ -146,17 +140,9 @@ def figures(found):
 
 
 def simulate(run, codes, sources):
-    run.mkdir(parents=True, exist_ok=True)
-    (run / "run.sp").write_text(deck(run, codes, sources))
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run, capture_output=True, text=True, timeout=7200)
-    (run / "run.log").write_text(done.stdout + done.stderr)
-    seconds = re.findall(r"cpu_seconds\s*=\s*(\S+)", done.stdout)
-    if done.returncode != 0 or re.search(r"(?m)^\s*(Error|ERROR)\b|simulation\(s\) aborted|Timestep too small", done.stdout + done.stderr):
-        raise measure.MeasureError(f"ngspice failed in {run}; see run.log")
-    if not seconds:
-        raise measure.MeasureError(f"ngspice in {run} reported no CPU time")
+    seconds = ngspice.run(run, deck(run, codes, sources), timeout=7200)
     _, reads, _ = schedule(codes)
-    return readings(measure.read_table(run / "test_read.txt"), reads, codes), float(seconds[-1])
+    return readings(measure.read_table(run / "test_read.txt"), reads, codes), seconds
 
 
 def codes_of(part):

@@ -131,35 +131,37 @@ def test_main_fails_outside_signoff(monkeypatch, tmp_path):
     assert power.main(["--folder", str(tmp_path)]) == 1
 
 
-class FakeRun:
-    """ngspice stood in by a process that prints a given log and writes a given table."""
+def fake_runs(table_text, error=None):
+    """ngspice.run_all stood in by one that writes a given table into every run folder, or fails."""
 
-    def __init__(self, output, table_text):
-        self.output, self.table_text = output, table_text
+    def run_all(decks, timeout=3600):
+        if error:
+            raise measure.MeasureError(error)
+        for folder in decks:
+            folder.mkdir(parents=True, exist_ok=True)
+            if table_text is not None:
+                (folder / "power.txt").write_text(table_text)
+        return 3.0 * len(decks)
 
-    def __call__(self, command, cwd, **options):
-        if self.table_text is not None:
-            (Path(cwd) / "power.txt").write_text(self.table_text)
-        self.returncode = 0
-        return self
-
-    def communicate(self, timeout=None):
-        return self.output, None
+    return run_all
 
 
 def test_simulate_fails_on_an_error_or_a_garbled_table(monkeypatch, tmp_path):
     logic = tmp_path / "sar_control.sp"
     logic.write_text("* logic\n")
     monkeypatch.setattr(power, "LOGIC", logic)
-    monkeypatch.setattr(power.subprocess, "Popen", FakeRun("Error: no such vector\ncpu_seconds = 3\n", "time v(clk)\n0 0\n"))
+    monkeypatch.setattr(power.ngspice, "run_all", fake_runs("time v(clk)\n0 0\n", "ngspice failed in run0"))
     with pytest.raises(measure.MeasureError, match="ngspice failed"):
         power.simulate(tmp_path / "error", ("h", "n"))
-    monkeypatch.setattr(power.subprocess, "Popen", FakeRun("cpu_seconds = 3\n", "time v(clk)\n0 0\n1e-9 x\n"))
+    monkeypatch.setattr(power.ngspice, "run_all", fake_runs("time v(clk)\n0 0\n1e-9 x\n"))
     with pytest.raises(measure.MeasureError):
         power.simulate(tmp_path / "garbled", ("h", "n"))
-    monkeypatch.setattr(power.subprocess, "Popen", FakeRun("cpu_seconds = 3\n", None))
+    monkeypatch.setattr(power.ngspice, "run_all", fake_runs(None))
     with pytest.raises(measure.MeasureError, match="no such file"):
         power.simulate(tmp_path / "missing", ("h", "n"))
+    monkeypatch.setattr(power.ngspice, "run_all", fake_runs("time v(clk)\n0 0\n1e-9 1.8\n"))
+    tables, seconds = power.simulate(tmp_path / "clean", ("h", "n"))
+    assert len(tables) == len(power.RUNS) and seconds == 3.0 * len(power.RUNS)
 
 
 def test_simulate_needs_the_synthesised_logic(monkeypatch, tmp_path):
@@ -169,14 +171,14 @@ def test_simulate_needs_the_synthesised_logic(monkeypatch, tmp_path):
 
 
 def test_runs_of_one_input_each(tmp_path):
-    volts = (-0.9, -0.3, 0.3, 0.9)
-    codes = (137, 387, 637, 887)
+    volts = (-0.9, 0.0, 0.9)
+    codes = (137, 512, 887)
     tables = [measure.read_table(table(tmp_path / f"run{index}.txt", [512, code], [0.0, vin], [9e-12, 2e-12 + index * 1e-13], 3))
               for index, (code, vin) in enumerate(zip(codes, volts))]
     assert sorted(vin for inputs in power.RUNS for vin in inputs) == list(volts)
     for order in (tables, tables[::-1]):
         found = power.figures(order, count=1)
-        assert found["window_ns"] == pytest.approx(4 * 18 * PERIOD * 1e9, rel=1e-9)
+        assert found["window_ns"] == pytest.approx(3 * 18 * PERIOD * 1e9, rel=1e-9)
         assert found["vdd_uw"] == pytest.approx(90, rel=1e-6)
-        assert found["vref_uw"] == pytest.approx(1.2 * (8e-12 + 6e-13) / (72 * PERIOD) * 1e6, rel=1e-6)
-    assert [power.figures(tables, count=1)[f"code{index}"] for index in range(4)] == list(codes)
+        assert found["vref_uw"] == pytest.approx(1.2 * (6e-12 + 3e-13) / (54 * PERIOD) * 1e6, rel=1e-6)
+    assert [power.figures(tables, count=1)[f"code{index}"] for index in range(3)] == list(codes)

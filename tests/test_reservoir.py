@@ -81,7 +81,7 @@ UNITS = 538
 UNIT_DROP = -80e-6
 
 
-def fake_runs(monkeypatch, excess, bend=None, c17=None):
+def fake_runs(monkeypatch, excess, bend=None):
     """simulate replaced by a reservoir that needs excess times the table's charge, plus a bend the line can't see."""
     runs = []
     bend = bend or {}
@@ -94,8 +94,6 @@ def fake_runs(monkeypatch, excess, bend=None, c17=None):
             units = reservoir.trim.bank(TABLE[code], slot.trim)
             held = 1.17 + UNIT_DROP * (units - excess * TABLE[code]) + bend.get((slot.trim, code), 0.0)
             row = {"c8": held, "top": 32 * (15 - 2 * code) * held / UNITS}
-            if slot.full:
-                row["c17"] = 1.19 + (c17 or {}).get(code, 0.0)
             rows.append(row)
         return rows, 100.0
 
@@ -115,7 +113,7 @@ def test_sample_solves_from_few_codes_and_measures_every_code_at_the_solved_trim
     assert figures["trim"] == 6 and figures["solved_trim"] == 6
     assert figures["spread_lsb"] == pytest.approx(measured / lsb)
     assert figures["cpu_seconds"] == 200.0
-    assert "spread_c17_lsb" not in figures and "spread_untrimmed_lsb" not in figures
+    assert "spread_untrimmed_lsb" not in figures
 
 
 def test_sample_at_the_middle_trim_measures_it(monkeypatch, tmp_path):
@@ -129,15 +127,16 @@ def test_corner_runs_once_at_the_middle_trim(monkeypatch, tmp_path):
     runs = fake_runs(monkeypatch, 1.0)
     figures, _ = reservoir.search(tmp_path, None, TABLE, 1.2, corner=True)
     assert [name for name, _ in runs] == ["nominal"]
-    assert figures["trim"] == 4 and figures["spread_c8_lsb"] == figures["spread_untrimmed_lsb"]
+    assert figures["trim"] == 4 and figures["spread_lsb"] == figures["spread_untrimmed_lsb"]
 
 
 def test_corner_measures_the_solved_trim(monkeypatch, tmp_path):
     runs = fake_runs(monkeypatch, 1.04)
     figures, _ = reservoir.search(tmp_path, None, TABLE, 1.2, corner=True)
     assert [name for name, _ in runs] == ["nominal", "trim6"]
-    assert all(slot.full for slot in runs[1][1])
-    assert figures["trim"] == 6 and figures["spread_untrimmed_lsb"] > 2 * figures["spread_c8_lsb"]
+    assert not any(slot.full for slot in runs[1][1])
+    assert [slot.full for slot in runs[0][1]] == [False] * 19 + [True]
+    assert figures["trim"] == 6 and figures["spread_untrimmed_lsb"] > 2 * figures["spread_lsb"]
 
 
 def test_search_keeps_the_measured_spread_not_the_prediction(monkeypatch, tmp_path):
@@ -152,23 +151,26 @@ def test_corner_chooses_the_smaller_measured_spread(monkeypatch, tmp_path):
     fake_runs(monkeypatch, 1.04, bend={(6, 3): 2e-3})
     worse, _ = reservoir.search(tmp_path, None, TABLE, 1.2, corner=True)
     assert worse["solved_trim"] == 6 and worse["trim"] == 4
-    assert worse["spread_c8_lsb"] == worse["spread_untrimmed_lsb"]
+    assert worse["spread_lsb"] == worse["spread_untrimmed_lsb"]
     fake_runs(monkeypatch, 1.04, bend={(4, 3): 2e-3})
     better, _ = reservoir.search(tmp_path, None, TABLE, 1.2, corner=True)
-    assert better["trim"] == 6 and better["spread_c8_lsb"] < better["spread_untrimmed_lsb"]
+    assert better["trim"] == 6 and better["spread_lsb"] < better["spread_untrimmed_lsb"]
 
 
-def test_corner_spread_is_the_one_after_the_msb_switch_with_c17_beside_it(monkeypatch, tmp_path):
-    lsb = reservoir.LSB_LIMIT
-    runs = fake_runs(monkeypatch, 1.04, c17={2: 1e-3})
-    figures, _ = reservoir.search(tmp_path, None, TABLE, 1.2, corner=True)
-    assert all(slot.full for slot in runs[1][1])
-    assert figures["spread_c17_lsb"] == pytest.approx(1e-3 / lsb)
-    assert figures["spread_lsb"] == figures["spread_c8_lsb"] < figures["spread_c17_lsb"]
-
-
-def test_spreads_refuse_a_missing_level():
+def test_spread_refuses_a_missing_level():
+    assert reservoir.spread([{"c8": 1.171}, {"c8": 1.17}]) == pytest.approx(1e-3)
     with pytest.raises(KeyError):
-        reservoir.spreads([{"c8": 1.17}, {"c8": 1.171}], True)
+        reservoir.spread([{"c8": 1.17}, {"top": 1.171}])
     with pytest.raises(measure.MeasureError):
-        reservoir.spreads([{"c8": float("nan")}, {"c8": 1.171}], False)
+        reservoir.spread([{"c8": float("nan")}, {"c8": 1.171}])
+
+
+def test_logic_is_linked_into_a_new_run_folder(tmp_path):
+    compiled = tmp_path / "built" / "sar_control.vvp"
+    compiled.parent.mkdir()
+    compiled.write_text("")
+    path = reservoir.link_cosim(tmp_path / "runs" / "nominal", compiled)
+    assert (tmp_path / "runs" / "nominal" / "sar_control.vvp").resolve() == compiled.resolve()
+    assert "./sar_control.vvp" in path.read_text()
+    with pytest.raises(measure.MeasureError, match="make cosim"):
+        reservoir.link_cosim(tmp_path / "other", tmp_path / "absent.vvp")
