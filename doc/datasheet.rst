@@ -110,9 +110,9 @@ mode, and the charge that equal gates share with the top plates on joining moves
 
 Two MSB halves a side (units 13 and 14) follow their own input during track and are grounded after the
 top-plate switch opens, so full scale is vref 512 C_u / (C_T - 32 C_u). The comparators are off the top plates
-while the arrays switch, so C_T holds the arrays, the sampler and the wiring alone. The dc bench fits ±1.2151 V
-at tt (1 LSB of 2.373 mV) and ±1.2031 to ±1.2203 V over the four corners (dc bench at the solved trim, signoff
-sim at each corner, extracted reservoir).
+while the arrays switch, so C_T holds the arrays, the sampler and the wiring alone. The dc bench fits ±1.2148 V
+at tt (1 LSB of 2.373 mV) and ±1.2036 to ±1.2201 V over the four corners (dc bench at the solved trim, CI run
+of commit b8f97ee, extracted reservoir).
 
 Reference charge
 ----------------
@@ -127,10 +127,10 @@ weight of every bank bit measured, because the wiring of each bit does not scale
 entries follow a line in the residue fitted over three conversions in every coarse window.
 
 Over the dc bench's eight inputs and two more at both ends of coarse window 1, the
-charge that one conversion draws from vref (from its own cycle 2 to the next one's) spreads by 27.5 fC at tt,
-36.0 fC at ss_cold, 29.3 fC at ss_hot and 19.3 fC at ff_hot, against 37 fC, 0.5 LSB on C_ref (dc bench at the
-solved trim, signoff sim at each corner, extracted reservoir). At the middle trim the corners gave 39.9 to
-53.6 fC: the C_aux gain error that the trim takes up also bows the charge over the coarse code.
+charge that one conversion draws from vref (from its own cycle 2 to the next one's) spreads by 27.1 fC at tt,
+32.3 fC at ss_cold, 29.1 fC at ss_hot and 20.6 fC at ff_hot, against 37 fC, 0.5 LSB on C_ref (dc bench at the
+solved trim, CI run of commit b8f97ee, extracted reservoir). At the middle trim the corners gave 39.9 to
+53.6 fC in earlier runs (runs/attempts/vref_charge_spread.md): the C_aux gain error that the trim takes up also bows the charge over the coarse code.
 
 Redundancy
 ----------
@@ -141,26 +141,26 @@ coarse comparator is a copy of the main one, and both are joined to their top pl
 .. list-table::
    :header-rows: 1
 
-   * - Term at ff_hot
+   * - Term at ff_hot, CI run of commit b8f97ee
      - mV
      - Source
    * - Coarse against main comparator offset, 3 sigma
      - 13.9
      - offset bench, 30 fixed-seed samples, schematic
-   * - Coarse noise (0.20 mV) and coarse kT/C (0.19 mV), 4 sigma
-     - 1.1
+   * - Coarse noise (0.18 mV) and coarse kT/C (0.19 mV), 4 sigma
+     - 1.0
      - noise bench (.noise estimate for a clocked circuit); kT/C calculated
    * - Coarse threshold ratio at 448 LSB
-     - 2.6
-     - coarse bench, 0.25%, CI run on commit 5a2152c
+     - 2.5
+     - coarse bench, 0.24%
    * - Coarse and main sampling skew at Nyquist
      - 1.9
      - the plan's estimate, not simulated
    * - Coarse capacitor mismatch, coarse settling and hand-over residue
      - 2.0
      - the plan's estimate, not simulated
-   * - Total, leaving 11.2 mV
-     - 21.5
+   * - Total, leaving 11.4 mV
+     - 21.3
      -
 
 A dc run at ff_hot with the device mismatch of the worst offset sample (coarse less main -9.7 mV) and inputs
@@ -176,7 +176,8 @@ long as start stays high and at most 4096 cycles. The tester reads vres_test in 
 difference is the drop on C_ref. Dropping start ends the park early. A drop read through the follower agrees
 with the drop on vres within 0.19 mV from 0 to 56 mV (test-read bench of the reservoir and its follower, tt,
 ss_cold, ss_hot and ff_hot, and the crossed corners, extracted reservoir). On the whole converter at tt the 16
-coarse codes read within 0.144 mV of the drop on vres (test_read_converter bench, extracted reservoir). The follower is a cell of its own,
+coarse codes read within 0.143 mV of the drop on vres (test_read_converter bench, CI run of commit b8f97ee,
+extracted reservoir). The follower is a cell of its own,
 outside the drawn core, because its body is an isolated p-well in deep n-well.
 
 Trim
@@ -188,7 +189,7 @@ at trim 4 and codes 0 and 15 at trim 0, takes the drop of the other codes on the
 bank's unit count, and sets the trim that gives the smallest spread over the 16 codes; a trim other than 4 is set
 only when it gains more than 0.05 LSB. The benches do the same on the whole converter: the dc bench converts at
 the solved trim, and the reservoir bench measures the 16 codes at it. The solved trims were 3 at tt, 6 at ss_cold,
-5 at ss_hot and 0 at ff_hot (dc bench, signoff sim at each corner, extracted reservoir). The range is used from
+5 at ss_hot and 0 at ff_hot (dc bench, CI run of commit b8f97ee, extracted reservoir). The range is used from
 end to end over the corners, and at ff_hot the trim sits at its lowest code.
 
 Model
@@ -239,6 +240,44 @@ schematic blocks around it (extracted). A row whose figure misses its limit is l
 project's pending list.
 
 .. include:: characteristics.rst
+
+Area and power
+--------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Area
+     - Source
+   * - Reservoir core (C_ref, C_aux and C_reset banks, their switches and drivers, vref switch and dummy)
+     - 26,634 um2
+     - drawn layout, reservoir configuration, CI run of commit b8f97ee
+   * - sar_control
+     - 135.2 um by 135.2 um (18,284 um2), 7,103 um2 of cells
+     - OpenROAD flow, CI run of commit b8f97ee
+   * - Sampler, main and coarse arrays, comparators, test follower
+     - not drawn
+     - schematic only
+
+.. list-table::
+   :header-rows: 1
+
+   * - Supply at tt, 2 MS/s
+     - uW
+     - Source
+   * - vdd (logic, comparators, samplers, drivers)
+     - 146.6
+     - power bench, logic as kit cells, three conversions at -0.9, 0 and 0.9 V, CI run of commit b8f97ee
+   * - vref (reservoir refill and fine bits)
+     - 5.4
+     - same run
+   * - Total, against 250
+     - 152.0
+     -
+
+The power bench measures the two supplies of the whole converter. It does not split vdd between the blocks,
+which share the supply inside the converter.
 
 Curves
 ------

@@ -60,9 +60,9 @@ Plan review
    * - The locked rows need more CPU than 30 minutes on 8 cores.
      - eats the CI margin
      - CI is budgeted by summed CPU, 240 CPU-minutes. With the 16 codes measured at the solved trim on the
-       extracted core, the reservoir bench alone takes 316 CPU-minutes; the extracted fingers are merged, a
-       mismatch sample solves its trim from seven codes, and the long runs of the power and test-read benches
-       go side by side.
+       extracted core, the reservoir bench alone took 316 CPU-minutes; the extracted fingers are merged, a
+       mismatch sample solves its trim from seven codes, the corners stop every code after the MSB switch, and
+       the power bench runs three conversions side by side, which brought CI to 51 minutes and 351 CPU-minutes.
      - CI prints each run's CPU time, their sum and the span of the runs; the sum stands in the pending list
 
 Second review

@@ -315,5 +315,15 @@ Trim solved from three codes
 Solving the trim from coarse codes 0, 7 and 15 at the middle trim, with 0 and 15 at trim 0, would have saved two
 conversions in every mismatch sample and every dc run. At ss_cold it chose trim 7, where five codes had chosen 6,
 and the charge from vref then spread by 50.6 fC against 37 fC (signoff sim dc at ss_cold, extracted reservoir,
-while the sampler was being changed). The line through three codes misses the bend of the reservoir voltage over
+with an intermediate version of the bootstrap repairs). The line through three codes misses the bend of the reservoir voltage over
 the coarse code that decides between neighbouring trims, so the solve stays with five codes at the middle trim.
+
+Power bench ended CI alone
+--------------------------
+
+signoff queues the runs of every row in the rows' order, the specification's rows first, so the power bench
+started only once every reservoir and dc run had started, at 48.8 minutes, and its two simulations of two
+conversions each ended CI alone at 83.3 minutes (`.ci/run` on a clean clone of c83303d, 87 minutes). Its runs
+now convert one input each, three side by side within the machine's memory, and the reservoir bench's corner
+runs stop every test-mode code after the MSB switch instead of running it to the end of c17. `.ci/run` on a clean
+clone of b8f97ee took 51 minutes, with the power bench from 29.8 to 47.2 minutes.

@@ -90,10 +90,8 @@ def main(argv=None):
     options = parser.parse_args(argv)
 
     def figures():
-        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST") if name not in os.environ]
-        if missing:
-            raise measure.MeasureError(f"{' and '.join(missing)} not set; the bench runs under signoff")
-        sources = (os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], ROOT / "build" / "cosim" / "sar_control.vvp")
+        header, netlist = measure.signoff_files()
+        sources = (header, netlist, ROOT / "build" / "cosim" / "sar_control.vvp")
         return measured(options.folder.resolve(), sources, corner=not os.environ.get("SIGNOFF_SEED"))
 
     return measure.report(figures)

@@ -2,6 +2,7 @@
 
 import argparse
 import math
+import os
 import sys
 from pathlib import Path
 
@@ -10,6 +11,14 @@ import numpy as np
 
 class MeasureError(ValueError):
     """A waveform or table that cannot give the figure asked for."""
+
+
+def signoff_files():
+    """The corner's header and netlist that the sign-off tool hands a command bench."""
+    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST") if name not in os.environ]
+    if missing:
+        raise MeasureError(f"{' and '.join(missing)} not set; the bench runs under signoff")
+    return os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
 
 
 def read_table(path):

@@ -738,12 +738,10 @@ def main(argv=None):
     options = parser.parse_args(argv)
 
     def found():
-        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST") if name not in os.environ]
-        if missing:
-            raise MeasureError(f"{' and '.join(missing)} not set; the bench runs under signoff")
+        header, netlist = measure.signoff_files()
         for note in NOTES:
             print(note)
-        return figures(options.folder.resolve(), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+        return figures(options.folder.resolve(), header, netlist)
 
     return measure.report(found)
 

@@ -182,10 +182,8 @@ def main(argv=None):
     options = parser.parse_args(argv)
 
     def measured():
-        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST") if name not in os.environ]
-        if missing:
-            raise measure.MeasureError(f"{' and '.join(missing)} not set; the bench runs under signoff")
-        tables, seconds = simulate(options.folder.resolve(), (os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]))
+        header, netlist = measure.signoff_files()
+        tables, seconds = simulate(options.folder.resolve(), (header, netlist))
         return figures(tables, count=len(RUNS[0])) | {"cpu_seconds": seconds}
 
     return measure.report(measured)

@@ -166,10 +166,8 @@ def main(argv=None):
     options = parser.parse_args(argv)
 
     def measured():
-        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST") if name not in os.environ]
-        if missing:
-            raise measure.MeasureError(f"{' and '.join(missing)} not set; the bench runs under signoff")
-        sources = (os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], ROOT / "build" / "cosim" / "sar_control.vvp")
+        header, netlist = measure.signoff_files()
+        sources = (header, netlist, ROOT / "build" / "cosim" / "sar_control.vvp")
         found, seconds = simulate(options.folder.resolve() / "read", options.codes or codes_of(os.environ.get("SIGNOFF_PART")), sources)
         return figures(found) | {"cpu_seconds": seconds}
 

@@ -109,3 +109,12 @@ def test_report_prints_figures_and_fails_on_errors(capsys):
     assert measure.report(lambda: {"spread_lsb": float("inf")}) == 1
     captured = capsys.readouterr()
     assert captured.out == "" and captured.err.count("Error:") == 2
+
+
+def test_signoff_files_come_from_the_environment(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "/corner/header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/corner/cells.spice")
+    assert measure.signoff_files() == ("/corner/header.spice", "/corner/cells.spice")
+    monkeypatch.delenv("SIGNOFF_NETLIST")
+    with pytest.raises(measure.MeasureError, match="SIGNOFF_NETLIST"):
+        measure.signoff_files()

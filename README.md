@@ -17,63 +17,70 @@ the end of the conversion. Only the six fine bits switch between the reference a
 ```
 
 The circuits are hand-written SPICE in `circuit/` (one block a file), the control is SystemVerilog in `rtl/`,
-and the benches are ngspice decks in `benches/`. The datasheet is [doc/datasheet.rst](doc/datasheet.rst); the
+the benches are ngspice decks in `benches/`, and the Python model of the converter's errors and noise, which
+takes its parameters from block simulations at each corner, is `sapquell/model.py`. The datasheet is [doc/datasheet.rst](doc/datasheet.rst); the
 review of the plan and its findings are in [doc/design_review.rst](doc/design_review.rst), and the failures met
 during design in [doc/failures.rst](doc/failures.rst).
 
 ## Results
 
-The figures below come from the run of `.ci/run` on a clean clone of commit 5a2152c (`signoff run` on both
-configurations), except the power, which that run lost when four power simulations side by side ran the machine
-out of memory; the power comes from the run of `.ci/run` on a clean clone of commit c83303d, which gave the power
-bench two simulations again and changed nothing else. Every converter bench simulates the reservoir core from its extracted layout (Magic's extraction
-with parallel fingers merged) and every other block from its schematic, with SKY130's models; the logic figures
-come from Icarus and the OpenROAD flow. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -20 C, cap high),
-ss_hot (ss, 1.7 V, 85 C, cap high) and ff_hot (ff, 1.9 V, 85 C, cap low). Both the dc bench and the reservoir
-bench solve the trim from test-mode codes first, as production test does.
+The figures below come from the run of `.ci/run` on a clean clone of commit b8f97ee (`signoff run` on both
+configurations). Every converter bench simulates the reservoir core from its extracted layout (Magic's
+extraction with parallel fingers merged) and every other block from its schematic, with SKY130's models; the
+model's figures come from the Python model with its parameters from block simulations at the same corner; the
+logic figures come from Icarus and the OpenROAD flow. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V,
+-20 C, cap high), ss_hot (ss, 1.7 V, 85 C, cap high) and ff_hot (ff, 1.9 V, 85 C, cap low). Both the dc bench
+and the reservoir bench solve the trim from test-mode codes first, as production test does. The datasheet's
+electrical characteristics table holds every row with its least, typical and greatest value.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Source |
 |---|---|---|---|---|---|---|
-| DC error after offset and gain fit, eight inputs (LSB) | 2 | 0.42 | 0.53 | 0.49 | 0.81 | dc bench, extracted reservoir |
-| DC error, 3 mismatch samples at tt (LSB) | 2 | 0.34 to 0.46 | | | | dc bench, extracted reservoir |
-| Full scale, differential peak (V) | 1.20 to 1.25 | 1.2151 | 1.2203 | 1.2174 | 1.2031 | dc bench, extracted reservoir |
-| Charge from vref, spread over ten inputs (fC) | 37 | 27.5 | 36.0 | 29.3 | 19.3 | dc bench, extracted reservoir |
-| Trim solved by test mode | | 3 | 6 | 5 | 0 | dc bench, extracted reservoir |
-| Reservoir spread after trim, after the MSB switch (LSB) | 0.5 | 0.207 | 0.271 | 0.244 | 0.266 | reservoir bench, extracted reservoir |
-| Reservoir spread, 5 mismatch samples a corner (LSB) | 0.5 | 0.214 to 0.265 | 0.253 to 0.292 | 0.302 to 0.344 | 0.237 to 0.283 | reservoir bench, extracted reservoir |
-| Reservoir spread at trim 4, stretch (LSB) | 0.25 | 0.248 | 0.435 | 0.244 | 0.671 | reservoir bench, extracted reservoir |
-| Coarse over main threshold, less one (%) | 0.5 | 0.13 | 0.15 | 0.13 | 0.25 | coarse bench, schematic |
+| SNDR, 756 mV rms near Nyquist, lowest of 100 mismatch draws (dB) | 57 | 60.33 | 60.32 | 60.19 | 60.12 | model |
+| Peak INL, untrimmed, mean + 3 sigma of 1000 draws (LSB) | 1 | 0.164 | 0.152 | 0.152 | 0.177 | model |
+| Peak DNL, untrimmed, mean + 3 sigma of 1000 draws (LSB) | 0.7 | 0.160 | 0.148 | 0.148 | 0.177 | model |
+| Model against transistors, eight dc codes (LSB) | 1 | 1 | 1 | 1 | 1 | dc bench and model |
+| DC error after offset and gain fit, eight inputs (LSB) | 2 | 0.44 | 0.66 | 0.49 | 1.07 | dc bench, extracted reservoir |
+| DC error, 3 mismatch samples at tt (LSB) | 2 | 0.49 to 0.77 | | | | dc bench, extracted reservoir |
+| Full scale, differential peak (V) | 1.20 to 1.25 | 1.2148 | 1.2201 | 1.2174 | 1.2036 | dc bench, extracted reservoir |
+| Charge from vref, spread over ten inputs (fC) | 37 | 27.1 | 32.3 | 29.1 | 20.6 | dc bench, extracted reservoir |
+| Trim solved by test mode, dc bench | | 3 | 6 | 5 | 0 | dc bench, extracted reservoir |
+| Reservoir spread after trim, after the MSB switch (LSB) | 0.5 | 0.216 | 0.256 | 0.256 | 0.273 | reservoir bench, extracted reservoir |
+| Reservoir spread, 5 mismatch samples a corner (LSB) | 0.5 | 0.216 to 0.264 | 0.223 to 0.266 | 0.286 to 0.319 | 0.249 to 0.285 | reservoir bench, extracted reservoir |
+| Reservoir spread at trim 4, stretch (LSB) | 0.25 | 0.216 | 0.470 | 0.256 | 0.669 | reservoir bench, extracted reservoir |
+| Coarse over main threshold, less one (%) | 0.5 | 0.12 | 0.17 | 0.19 | 0.24 | coarse bench, schematic |
 | Coarse less main offset, 3 sigma of 30 samples (mV) | ±16.1 | -10.1 to 9.4 | | | -13.9 to 12.7 | offset bench, schematic |
 | Slowest decision on 0.5 LSB (ns) | 8.0 | 2.43 | 7.41 | 2.88 | 1.61 | decision bench, schematic |
 | Main comparator noise (mV rms) | 0.45 | 0.145 | 0.118 | 0.167 | 0.178 | noise bench, schematic (.noise estimate) |
-| Join: charge while a series switch conducts (fC), wait (ns) | 0.1, 0.4 | 0, 1.42 | 0, 0.80 | 0, 0.86 | 0, 1.16 | join bench, schematic |
+| Bootstrap's largest terminal-to-terminal voltage (V) | 1.8 | 1.867 | 1.783 | 1.768 | 1.983 | sampler bench, schematic (see below) |
 | Test-mode reading error, block (mV) | 0.234 | 0.163 | 0.189 | 0.181 | 0.137 | test_read bench, extracted reservoir |
 | Park droop over 4096 cycles (mV) | 0.234 | 0.014 | 0.011 | 0.497 | 0.533 | test_read bench, extracted reservoir (see below) |
-| Test-mode reading error, whole converter, 16 codes (mV) | 0.234 | 0.144 | | | | test_read_converter bench, extracted reservoir |
-| Power at 2 MS/s, vdd and vref (uW) | 250 | 150.4 (145.0 + 5.4) | | | | power bench (c83303d), logic as kit cells |
+| Test-mode reading error, whole converter, 16 codes (mV) | 0.234 | 0.143 | | | | test_read_converter bench, extracted reservoir |
+| Power at 2 MS/s, vdd and vref (uW) | 250 | 152.0 (146.6 + 5.4) | | | | power bench, logic as kit cells |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | | Icarus |
 | Routing violations, worst setup and hold slack (ns) | 0, 0, 0 | 0, 0.775, 0.112 | | | | OpenROAD flow at slow and fast corners |
 
-The reservoir core's own configuration passed: zero DRC errors in KLayout and Magic, an LVS match, 26,634 um2,
-933 fF of wiring, and a hand-over residue of 0.0056, 0.0265, 0.0148 and 0.0011 mV at tt, ss_cold, ss_hot and
-ff_hot against 0.2 mV (settle bench on the extracted netlist), with its planted layout fault caught by LVS.
+The reservoir core's own configuration passed: zero DRC errors in KLayout and Magic, an LVS match and a
+hand-over residue within 0.2 mV at every corner (settle bench on the extracted netlist), with its planted layout
+fault caught by LVS. The three planted faults of the converter's configuration (code rounding in the logic, a
+fixed coarse threshold, a miscounted MSB unit that the model's DNL catches) were caught.
 
 The converter's configuration ends SIGNOFF OPEN: what fails is on the pending list. The park droop misses at
 85 C on the extracted netlist, where Magic gives the whole diffusion of vres and its gate edges to one finger of
 the injection dummy and the device model takes them as field sidewall; the schematic gives 0.043 mV at ff_hot
-(runs/attempts/test_park_droop.md), and the row stands open with a 'tool:' reason. The Python model, its rows
-(SNDR, INL, DNL, agreement with the transistors) and its planted fault are not built yet. The crossed corners of
-the specification's ranges were run outside CI (`make crossings`, runs/crossings/results.md), and what failed
-there is listed in `signoff/pending` as well. The run on c83303d ended green (SIGNOFF PASS for the reservoir core, SIGNOFF OPEN for the converter, 210 unit
-tests passed) in 87 minutes; its bench runs summed 564 CPU-minutes and spanned 83.3 minutes on 8 cores, over
-the 75 minutes aimed at, with `make demo` running beside it for its last 20 minutes. The reservoir bench alone
-took 316 CPU-minutes, and the power bench's two simulations ended the run alone (48.8 to 83.3 minutes).
+(runs/attempts/test_park_droop.md), and the row stands open with a 'tool:' reason. The bootstrapped sampler
+keeps every device within 0.07 to 0.08 V of its supply, but several of its terminal pairs sit at the full supply
+while it holds, so the 1.8 V rating is missed at tt by 67 mV and cannot be met at ff_hot's 1.9 V. The crossed
+corners of the specification's ranges were run outside CI (`make crossings`, runs/crossings/results.md), and
+what failed there is listed in `signoff/pending` as well. The run ended green (SIGNOFF PASS for the reservoir
+core, SIGNOFF OPEN for the converter, 251 unit tests passed) in 51 minutes; its bench runs summed 351
+CPU-minutes and spanned 47.2 minutes on 8 cores. The reservoir bench took 183 CPU-minutes, and the power bench's
+three simulations ran from 29.8 to 47.2 minutes.
 
 ![codes against input for a ramp at tt](doc/ramp_tt.png)
 
 The plot is written by `make demo` (transistors at tt with the extracted reservoir, logic in Icarus, 16
-conversions of a slow ramp at the middle trim); on commit c83303d its largest error after an offset and gain fit was 0.63 LSB, with
-an LSB of 2.374 mV.
+conversions of a slow ramp at the middle trim); with the circuits of commit b8f97ee its largest error after an
+offset and gain fit was 0.63 LSB, with an LSB of 2.374 mV.
 
 ## Use
 
@@ -91,7 +98,9 @@ tests) and runs `make test`: the unit tests (pytest), then `signoff run` on ever
 then the CPU time of every bench run, their sum and their span. `make layout` draws the reservoir core and
 `make extract` extracts it and merges its parallel fingers; `make tables` refills the C_aux table and the C_reset
 decoder from whole-converter simulations at tt on that netlist; `make crossings` runs the block benches at the
-crossed corners outside CI; and `make flow` runs the place-and-route flow of the logic alone.
+crossed corners outside CI; `make flow` runs the place-and-route flow of the logic alone and writes its GDS and
+abstract LEF to `build/flow/views/`; and `make datasheet` redraws the datasheet's curves and its electrical
+characteristics table from the run folders of the last `make signoff`.
 
 ## Tools
 
