@@ -48,5 +48,6 @@ foreach k 0 1 2 3 4 5 6
   meas tran left find pin at=$&at
   echo vref_$k = $&left
 end
+shell $ROOT/tools/ngspice_cpu.sh
 .endc
 .end

@@ -33,6 +33,10 @@ xarrayn topn vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={main_units} mult={main_un
 xcoarsep ctopp vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={coarse_units} mult={coarse_units}
 xcoarsen ctopn vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={coarse_units} mult={coarse_units}
 
+* Gear integration, because the trapezoidal rule rang on the small switch nodes after every edge of trk and
+* understated the third harmonic by 6 dB at any step
+.option method=gear
+
 .control
 set num_threads=1
 save topp topn amplitude
@@ -47,5 +51,6 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26
   meas tran held find held_main at=$&at
   echo held_$k = $&held
 end
+shell $ROOT/tools/ngspice_cpu.sh
 .endc
 .end

@@ -56,5 +56,6 @@ let main_n_ff = 1e15*imag(i(vdrivemn))/omega
 let coarse_p_ff = -1e15*imag(i(vdrivecp))/omega
 let coarse_n_ff = 1e15*imag(i(vdrivecn))/omega
 print unit_ff main_p_ff main_n_ff coarse_p_ff coarse_n_ff
+shell $ROOT/tools/ngspice_cpu.sh
 .endc
 .end

@@ -301,6 +301,9 @@ figure fell to 1.867 V at tt, 1.783 V at ss_cold, 1.768 V at ss_hot and 1.983 V 
 between -83 and -95 dBc (signoff sim, schematic). At tt and ff_hot the figure cannot fall to 1.8 V, because the
 idle gate sits at ground and the bench's own pair from gate to vdd equals the supply. What remains above the
 supply, 67 mV at tt and 83 mV at ff_hot, comes from the kicks of the track logic on pgate and the bottom plate.
+Weaker track drivers, a wider xmground, a larger pgate plate and loads on the control nodes then moved the peak
+from one pair to another and lowered none of them at tt (1.866 to 1.909 V, stress run of the bench on copies of
+the sampler), because every rail-driven control edge passes its rail by 50 to 70 mV.
 
 The bench integrates by Gear. The trapezoidal rule rang by about 40 mV from one time point to the next on the
 switch nodes after each logic edge, and moved the main distortion at tt by 6 to 14 dB in either direction
@@ -327,3 +330,12 @@ conversions each ended CI alone at 83.3 minutes (`.ci/run` on a clean clone of c
 now convert one input each, three side by side within the machine's memory, and the reservoir bench's corner
 runs stop every test-mode code after the MSB switch instead of running it to the end of c17. `.ci/run` on a clean
 clone of b8f97ee took 51 minutes, with the power bench from 29.8 to 47.2 minutes.
+
+Model sampler on the trapezoidal rule
+-------------------------------------
+
+The model's sampler deck integrated by the trapezoidal rule, which the sampler bench had already dropped because
+it rang on the bootstrap's switch nodes. The harmonics that the model draws its distortion from were therefore
+uncertain by 6 to 14 dB. With Gear on the same 0.5 ns step the sampler's THD at tt moved from -95.2 to -89.0
+dBc and the model's SNDR from 60.33 to 60.31 dB (signoff sim model at tt, the model from its block simulations).
+Gear on a 0.1 ns step gave -89.3 dBc, so the deck keeps its step.

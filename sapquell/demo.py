@@ -62,16 +62,15 @@ def main(argv=None):
     options = parser.parse_args(argv)
     run = options.folder.resolve()
     run.mkdir(parents=True, exist_ok=True)
-    try:
+
+    def ramp():
         rows = convert(run, np.linspace(-1.15, 1.15, options.conversions), max(1, options.jobs))
         plot(rows, options.plot)
         found = measure.static_errors([row["vin"] for row in rows], [row["code"] for row in rows])
         print(f"{len(rows)} conversions, LSB {found['lsb_mv']:.3f} mV, largest error {found['max_error_lsb']:.2f} LSB after an offset and gain fit")
         print(f"plot: {options.plot}")
-    except measure.MeasureError as error:
-        print(f"Error: {error}", file=sys.stderr)
-        return 1
-    return 0
+
+    return measure.exit_status(ramp)
 
 
 if __name__ == "__main__":

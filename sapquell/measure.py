@@ -150,14 +150,19 @@ def figure_lines(figures):
     return lines
 
 
-def report(make_figures):
-    """Print the figures that make_figures returns, or the error that stops it, and give the exit status."""
+def exit_status(work):
+    """Run work and give the exit status, printing the error that stops it."""
     try:
-        print("\n".join(figure_lines(make_figures())))
+        work()
     except MeasureError as error:
         print(f"Error: {error}", file=sys.stderr)
         return 1
     return 0
+
+
+def report(make_figures):
+    """Print the figures that make_figures returns, or the error that stops it, and give the exit status."""
+    return exit_status(lambda: print("\n".join(figure_lines(make_figures()))))
 
 
 def table_parser(description, table, count):

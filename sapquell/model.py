@@ -10,13 +10,12 @@ import math
 import os
 import re
 import resource
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from . import measure, spectrum
+from . import measure, ngspice, spectrum
 from .measure import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -25,6 +24,7 @@ BOLTZMANN = 1.380649e-23
 KELVIN = 273.15
 CAPACITOR = "sky130_fd_pr__cap_mim_m3_1"
 START_UP = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
+FIGURE = re.compile(r"(?m)^(\w+)\s*=\s*(\S+)\s*$")
 
 LSB_LIMIT = 2.34e-3
 INPUT_RMS = 0.756
@@ -534,18 +534,18 @@ def prepare(template, header, netlist, replace=None):
     return "\n".join(lines).replace("$ROOT", str(ROOT)) + "\n"
 
 
-def simulate(folder, name, text):
+def simulate(folder, name, text, timeout=1800):
     """Run one deck in its own folder and return the figures it prints as 'name = number'."""
     run = Path(folder) / name
     run.mkdir(parents=True, exist_ok=True)
+    # ngspice reads this start-up file instead of the sign-off tool's one
     (run / ".spiceinit").write_text(START_UP)
-    (run / "run.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run, capture_output=True, text=True, timeout=1800)
-    output = done.stdout + done.stderr
-    (run / "run.log").write_text(output)
-    if done.returncode != 0 or re.search(r"(?mi)^\s*error\b|simulation\(s\) aborted|timestep too small", output):
-        raise MeasureError(f"ngspice failed in {run}; see run.log")
-    return {key.lower(): float(value) for key, value in re.findall(r"(?m)^(\w+)\s*=\s*(\S+)\s*$", output) if _number(value)}
+    ngspice.run(run, text, timeout)
+    return printed_figures((run / "run.log").read_text())
+
+
+def printed_figures(text):
+    return {key.lower(): float(value) for key, value in FIGURE.findall(text) if _number(value)}
 
 
 def _number(text):
@@ -582,7 +582,7 @@ def mismatch_deck(header, count=MISMATCH_UNITS, seed=MISMATCH_SEED):
         lines.append(f"let unit{index}_ff = 1e15*imag(i(vunit{index}))/(2*pi*1e6)")
     for start in range(0, count, 50):
         lines.append("print " + " ".join(f"unit{index}_ff" for index in range(start, min(start + 50, count))))
-    lines += [".endc", ".end"]
+    lines += [ngspice.CPU_LINE, ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 

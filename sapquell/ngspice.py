@@ -23,8 +23,11 @@ def start(run, text, environment=None):
     run = Path(run)
     run.mkdir(parents=True, exist_ok=True)
     (run / "run.sp").write_text(text)
+    # Line buffering keeps the log in order. Fully buffered, ngspice wrote the CPU script's line into the middle of
+    # a line it had printed before the script ran.
     with open(run / "run.log", "w") as log:
-        return subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=run, env=environment, stdout=log, stderr=subprocess.STDOUT)
+        return subprocess.Popen(["stdbuf", "-oL", "ngspice", "-b", "run.sp"], cwd=run, env=environment, stdout=log,
+                                stderr=subprocess.STDOUT)
 
 
 def finish(run, process, timeout=3600):

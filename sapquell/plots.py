@@ -31,6 +31,20 @@ def pyplot():
     return plt
 
 
+def labelled(axis, xlabel=None, ylabel=None):
+    if xlabel:
+        axis.set_xlabel(xlabel)
+    if ylabel:
+        axis.set_ylabel(ylabel)
+    axis.grid(True, alpha=0.3)
+
+
+def save(figure, path):
+    figure.tight_layout()
+    figure.savefig(path, dpi=80)
+    pyplot().close(figure)
+
+
 def codes_plot(runs, path):
     """Codes of the dc inputs against the input at every corner, with the error after an offset and gain fit."""
     plt = pyplot()
@@ -42,15 +56,10 @@ def codes_plot(runs, path):
         offset, slope = measure.line_fit(volts, words)
         upper.plot(volts, words, "o", ms=4, label=corner)
         lower.plot(volts, words - (offset + slope * volts), "o-", ms=4, lw=0.6, label=corner)
-    upper.set_ylabel("code")
+    labelled(upper, ylabel="code")
     upper.legend(fontsize=8)
-    upper.grid(True, alpha=0.3)
-    lower.set_xlabel("differential input (V)")
-    lower.set_ylabel("error (LSB)")
-    lower.grid(True, alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(path, dpi=80)
-    plt.close(figure)
+    labelled(lower, "differential input (V)", "error (LSB)")
+    save(figure, path)
 
 
 def reservoir_plot(runs, path):
@@ -64,13 +73,10 @@ def reservoir_plot(runs, path):
         axis.plot(range(16), (middle - middle.mean()) * 1e3, "o-", ms=3, lw=0.8, label="trim 4")
         axis.plot(range(16), (chosen - chosen.mean()) * 1e3, "s-", ms=3, lw=0.8, label=f"trim {found['trim']}")
         axis.set_title(corner, fontsize=9)
-        axis.set_xlabel("coarse code")
-        axis.grid(True, alpha=0.3)
+        labelled(axis, "coarse code")
         axis.legend(fontsize=7)
     axes[0].set_ylabel("V(vres) less its mean (mV)")
-    figure.tight_layout()
-    figure.savefig(path, dpi=80)
-    plt.close(figure)
+    save(figure, path)
 
 
 def spectrum_db(codes):
@@ -88,26 +94,17 @@ def model_plots(runs, linearity_path, spectrum_path, corner="tt"):
     found = record(runs, "model", corner, "curves.json")
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True)
     upper.plot(np.arange(1, len(found["inl_lsb"]) + 1), found["inl_lsb"], lw=0.7)
-    upper.set_ylabel("INL (LSB)")
+    labelled(upper, ylabel="INL (LSB)")
     lower.plot(np.arange(1, len(found["dnl_lsb"]) + 1), found["dnl_lsb"], lw=0.7)
-    lower.set_ylabel("DNL (LSB)")
-    lower.set_xlabel("code")
-    for axis in (upper, lower):
-        axis.grid(True, alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(linearity_path, dpi=80)
-    plt.close(figure)
+    labelled(lower, "code", "DNL (LSB)")
+    save(figure, linearity_path)
 
     power = spectrum_db(found["codes"])
     frequency = np.arange(power.size) / len(found["codes"]) * 2.0
     figure, axis = plt.subplots(figsize=(6, 3.2))
     axis.plot(frequency[1:], power[1:], lw=0.6)
-    axis.set_xlabel("frequency (MHz), sampled at 2 MS/s")
-    axis.set_ylabel("dBFS")
-    axis.grid(True, alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(spectrum_path, dpi=80)
-    plt.close(figure)
+    labelled(axis, "frequency (MHz), sampled at 2 MS/s", "dBFS")
+    save(figure, spectrum_path)
 
 
 def main(argv=None):
@@ -115,14 +112,13 @@ def main(argv=None):
     parser.add_argument("--runs", type=Path, default=ROOT / "build" / "signoff" / "sapquell" / "spec")
     parser.add_argument("--out", type=Path, default=ROOT / "doc")
     options = parser.parse_args(argv)
-    try:
+
+    def draw():
         codes_plot(options.runs, options.out / "codes.png")
         reservoir_plot(options.runs, options.out / "reservoir_trim.png")
         model_plots(options.runs, options.out / "model_linearity.png", options.out / "model_spectrum.png")
-    except measure.MeasureError as error:
-        print(f"Error: {error}", file=sys.stderr)
-        return 1
-    return 0
+
+    return measure.exit_status(draw)
 
 
 if __name__ == "__main__":

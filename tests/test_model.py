@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from sapquell import model
+from sapquell import model, ngspice
 from sapquell.measure import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -250,6 +250,14 @@ def test_deck_takes_the_corner_files_and_its_replacements():
         model.prepare("title\nv1 a 0 1\n.end\n", "/corner/header.spice", "/corner/cells.spice")
 
 
+def test_every_block_deck_prints_its_cpu_time():
+    for name in ("model_top_plates", "model_sampler", "model_handover", "comparator_noise"):
+        template = (ROOT / "benches" / f"{name}.sp").read_text()
+        text = model.prepare(template, "/corner/header.spice", "/corner/cells.spice")
+        assert ngspice.CPU_LINE in text.splitlines()
+    assert ngspice.CPU_LINE in model.mismatch_deck("/corner/header.spice").splitlines()
+
+
 def test_header_values_must_be_set_once(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text(".temp 85\n.param vdd=1.9\n.param vref=1.2\n")
@@ -260,13 +268,26 @@ def test_header_values_must_be_set_once(tmp_path):
 
 
 def test_failing_or_silent_simulation_is_refused(tmp_path):
-    with pytest.raises(MeasureError):
+    with pytest.raises(MeasureError, match="ngspice failed"):
         model.simulate(tmp_path, "broken", "broken deck\nv1 a 0 dc 1\nr1 a 0 nonsense\n.control\nop\n.endc\n.end\n")
-    printed = model.simulate(tmp_path, "quiet", "quiet deck\nv1 a 0 dc 1\nr1 a 0 1k\n.control\nop\necho held_0 = nan\n"
-                             "print v(a)\n.endc\n.end\n")
-    assert "held_0" not in printed
+    quiet = "quiet deck\nv1 a 0 dc 1\nr1 a 0 1k\n.control\nop\necho held_0 = nan\nprint v(a)\n.endc\n.end\n"
+    printed = model.simulate(tmp_path, "quiet", quiet.replace(".endc", f"{ngspice.CPU_LINE}\n.endc"))
+    assert "held_0" not in printed and printed["cpu_seconds"] >= 0
     with pytest.raises(MeasureError):
         model.wanted(printed, "held_0")
+    with pytest.raises(MeasureError, match="no CPU time"):
+        model.simulate(tmp_path, "no_cpu_line", quiet)
+
+
+def test_slow_simulation_is_stopped(tmp_path):
+    slow = f"slow deck\nv1 a 0 dc 1\nr1 a 0 1k\n.control\nshell sleep 5\n{ngspice.CPU_LINE}\n.endc\n.end\n"
+    with pytest.raises(MeasureError, match="ran past"):
+        model.simulate(tmp_path, "slow", slow, timeout=0.5)
+
+
+def test_figures_are_read_from_the_log():
+    log = "unit_ff = 2.645e+00\nvres_0 = -2.7E-08\nleft                =  8.4e-08\nheld_1 = nan\nNote: done\n"
+    assert model.printed_figures(log) == {"unit_ff": 2.645, "vres_0": -2.7e-08, "left": 8.4e-08}
 
 
 def test_block_parameters_refuse_missing_files(tmp_path):

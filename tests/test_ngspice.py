@@ -31,6 +31,16 @@ def test_a_run_without_its_cpu_line_fails(tmp_path):
         ngspice.run(tmp_path / "quiet", CLEAN.replace(ngspice.CPU_LINE, ""))
 
 
+def test_the_cpu_line_follows_what_was_printed_before_it(tmp_path):
+    printed = "\n".join(f"echo figure_{index} = {index}.25" for index in range(600))
+    ngspice.run(tmp_path / "long", CLEAN.replace("op\n", f"op\n{printed}\n"))
+    lines = (tmp_path / "long" / "run.log").read_text().splitlines()
+    figures = [line for line in lines if line.startswith("figure_")]
+    assert figures == [f"figure_{index} = {index}.25" for index in range(600)]
+    cpu = [index for index, line in enumerate(lines) if line.startswith("cpu_seconds = ")]
+    assert len(cpu) == 1 and cpu[0] > lines.index(figures[-1])
+
+
 def test_a_run_past_its_time_fails(tmp_path):
     slow = CLEAN.replace("op\n", "shell sleep 5\nop\n")
     with pytest.raises(measure.MeasureError, match="ran past"):
