@@ -3,8 +3,9 @@ comparator noise estimate from the linearised integration phase, and input capac
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../circuit/comparator.sp
 
-* KLU, which the configuration selects, has no noise analysis
-.option sparse
+* KLU, which the configuration selects, has no noise analysis, and device bypass can leave an operating point
+* with the logic at mid-supply
+.option sparse bypass=0
 
 .param vdd=1.8 vcm=0.53 period=27.8n
 

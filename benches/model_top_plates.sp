@@ -8,6 +8,10 @@ sapquell model: unit capacitor and the capacitance of the main and coarse top pl
 
 .param vdd=1.8 vref=1.2 vcm=0.6
 
+* no device bypass, because with it the operating point at ff, -20 C, 1.7 V settled with the logic at
+* mid-supply and took 57 fF off the main top plates
+.option bypass=0
+
 vdd vdd 0 {vdd}
 vss vss 0 0
 vreference vref 0 {vref}

@@ -3,7 +3,8 @@ reservoir C_aux and C_reset bank charge
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../circuit/reservoir.sp
 .param vdd=1.8
-.option noinit
+* no device bypass, because with it an operating point can settle with the logic at mid-supply
+.option noinit bypass=0
 .param edge=100p
 
 * kit values of the unit and of C_ref at this corner, read back as source values

@@ -339,3 +339,17 @@ it rang on the bootstrap's switch nodes. The harmonics that the model draws its 
 uncertain by 6 to 14 dB. With Gear on the same 0.5 ns step the sampler's THD at tt moved from -95.2 to -89.0
 dBc and the model's SNDR from 60.33 to 60.31 dB (signoff sim model at tt, the model from its block simulations).
 Gear on a 0.1 ns step gave -89.3 dBc, so the deck keeps its step.
+
+Operating point with the logic at mid-supply
+--------------------------------------------
+
+At ff, -20 C, 1.7 V with passives low, the dc bench's model difference was 27 codes (make crossings on 4d85e97),
+against one code at every other crossing. The model's top-plate deck measures the arrays by an AC analysis at
+its operating point, and with device bypass on (the configuration's option for every deck) that operating point
+converged through gmin stepping with the control inverters of the arrays at 0.8 to 0.9 V. The bottom plates of
+29 units' worth of capacitance then floated, the main top plates measured 1017 fF instead of 1074 fF, and the
+model's full scale came out at 1.277 V against 1.207 V from the transistors. The decks that measure at an
+operating point (the model's top plates, comparator noise and the reservoir banks) now turn device bypass off,
+and the model's block simulations rerun in the same run folder give a difference of one code there. At tt the
+change moved the model's noise estimate by 0.03 uV and no converter figure beyond the fourth digit (signoff sim
+model at tt).
