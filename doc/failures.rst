@@ -353,3 +353,17 @@ operating point (the model's top plates, comparator noise and the reservoir bank
 and the model's block simulations rerun in the same run folder give a difference of one code there. At tt the
 change moved the model's noise estimate by 0.03 uV and no converter figure beyond the fourth digit (signoff sim
 model at tt).
+
+Coarse comparator slow at low supply and cold
+---------------------------------------------
+
+At ss, -20 C and 1.7 V with passives low, the coarse comparator took 13.6 ns on 0.5 LSB against 5.5 ns for the
+main one, and the coarse threshold ratio was off by 0.65% (0.48% at 85 C), both outside the locked corners (make
+crossings on 4d85e97). The coarse pair's well sat on the tail and swung with it at every evaluation, which lifted
+the four times smaller coarse top plates by 0.1 V, where the pmos pair has little overdrive. The join's series
+switches, of the same size on both joins, gave the coarse plates a non-MIM share of 3.1% against 2.1% on the
+main ones, and the missing fixed unit made up for it only at typical cap. The coarse pair's well is now on vdd,
+the coarse join's series switches are 1.25 um wide instead of 4 um, and the fixed coarse part is back at 19
+units. The worst crossing then gave 6.8 ns and 0.22% (decision and coarse benches at every crossing and locked
+corner, signoff sim, schematic). The coarse comparator takes about 30% more energy a decision (1.2 uW at tt),
+because its pair's drains are recharged from vdd in every reset.
