@@ -51,6 +51,10 @@ vinn inn 0 pwl(
 xdut vinp vinn vref clk rst_n start trim0 trim1 trim2 test_en tc0 tc1 tc2 tc3
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dvalid vres_test vdd vss sapquell
 
+* no device bypass, because the charge from vref is integrated, and bypass moved its spread by 21 fC at ff,
+* -20 C, 1.7 V with passives low
+.option bypass=0
+
 .save v(clk) v(xdut.trk) v(xdut.meval) v(dvalid) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(xdut.vres) v(vref) i(vref_source) v(inp) v(inn)
 .tran 1n {205*tclk} 0 4n
 .control

@@ -366,4 +366,15 @@ main ones, and the missing fixed unit made up for it only at typical cap. The co
 the coarse join's series switches are 1.25 um wide instead of 4 um, and the fixed coarse part is back at 19
 units. The worst crossing then gave 6.8 ns and 0.22% (decision and coarse benches at every crossing and locked
 corner, signoff sim, schematic). The coarse comparator takes about 30% more energy a decision (1.2 uW at tt),
-because its pair's drains are recharged from vdd in every reset.
+because its pair's drains are recharged from vdd in every reset. The C_aux table and the C_reset decoder were refilled on the
+mended circuit (make tables).
+
+Charge from vref under device bypass
+------------------------------------
+
+The same crossing gave a charge spread of 40.9 fC against 37 fC on the dc bench. With device bypass turned off
+and nothing else changed, the same run gave 19.7 fC and the same codes (signoff sim dc at ff, -20 C, 1.7 V with
+passives low, on 4d85e97), so bypass had frozen the small currents of the integrated charge. At tt it had moved
+the spread by 2 fC. The dc deck and the conversion runs of the table filling and the demo, which integrate the
+charge from vref, now turn bypass off, at about a third more CPU time a run. The reservoir, test-read and power
+runs keep it.

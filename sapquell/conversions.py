@@ -50,6 +50,8 @@ def deck(run, inputs, sources, saved=(), trim=4, table="conversions.txt"):
         "xdut vinp vinn vref clk rst_n start trim0 trim1 trim2 test_en tc0 tc1 tc2 tc3",
         "+ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dvalid vres_test vdd vss sapquell",
         f".save {columns}",
+        # the charge from vref is integrated, and device bypass moved its spread by 21 fC at ff, -20 C, 1.7 V
+        ".option bypass=0",
         f".tran 1n {stop:.7g} 0 4n",
         ".control",
         "set num_threads=1",
