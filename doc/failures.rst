@@ -376,5 +376,5 @@ The same crossing gave a charge spread of 40.9 fC against 37 fC on the dc bench.
 and nothing else changed, the same run gave 19.7 fC and the same codes (signoff sim dc at ff, -20 C, 1.7 V with
 passives low, on 4d85e97), so bypass had frozen the small currents of the integrated charge. At tt it had moved
 the spread by 2 fC. The dc deck and the conversion runs of the table filling and the demo, which integrate the
-charge from vref, now turn bypass off, at about a third more CPU time a run. The reservoir, test-read and power
-runs keep it.
+charge from vref, now turn bypass off, at about a third more CPU time a run. The reservoir bench, the whole
+converter's test read and the power bench keep it.
