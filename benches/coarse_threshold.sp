@@ -135,7 +135,7 @@ xreservoir vres vref ref_on vss vss vss vss vss vss vss vss vss vss vss vss vss
 vjoinc joinc 0 pulse(0 {vdd} {at(0,4)} {edge} {edge} {4*tclk-edge} {tconv})
 vjoinm joinm 0 pulse(0 {vdd} {at(0,10)} {edge} {edge} {2*tclk-edge} {tconv})
 xjoinm topp topn joinm cinp cinn vdd vss comparator_join
-xjoinc ctopp ctopn joinc ccinp ccinn vdd vss comparator_join series_width=1.25
+xjoinc ctopp ctopn joinc ccinp ccinn vdd vss comparator_join
 xcmpm cinp cinn vdd cmpm cmpmb vdd vss comparator_main
 xcmpc ccinp ccinn vdd cmpc cmpcb vdd vss comparator_coarse
 

@@ -57,7 +57,7 @@ cwctopn ctopn vss 5f
 xjoinm topp topn eval minp minn vdd vss comparator_join
 xmain minp minn clkm qm qmb vddm vss comparator_main
 xcapturem clk qm vss vss vdd vdd capturem sky130_fd_sc_hd__dfxtp_1
-xjoinc ctopp ctopn eval cinp cinn vdd vss comparator_join series_width=1.25
+xjoinc ctopp ctopn eval cinp cinn vdd vss comparator_join
 xcoarse cinp cinn clkc qc qcb vddc vss comparator_coarse
 xcapturec clk qc vss vss vdd vdd capturec sky130_fd_sc_hd__dfxtp_1
 

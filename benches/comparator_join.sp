@@ -40,7 +40,7 @@ xtopp topp vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=527 mult=527
 xtopn topn vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=527 mult=527
 
 * coarse comparator in reset behind its join
-xjoin ctopp ctopn ceval cinp cinn vdd vss comparator_join series_width=1.25
+xjoin ctopp ctopn ceval cinp cinn vdd vss comparator_join
 xcomparator cinp cinn vdd cq cqb vdd vss comparator_coarse
 
 cwctopp ctopp vss 5f

@@ -51,7 +51,7 @@ cwctopn ctopn vss 5f
 xjoinm topp topn eval minp minn vdd vss comparator_join
 xmain minp minn clkm qm qmb vdd vss comparator_main
 xloadm qm vss vss vdd vdd qml sky130_fd_sc_hd__inv_1
-xjoinc ctopp ctopn eval cinp cinn vdd vss comparator_join series_width=1.25
+xjoinc ctopp ctopn eval cinp cinn vdd vss comparator_join
 xcoarse cinp cinn clkc qc qcb vdd vss comparator_coarse
 xloadc qc vss vss vdd vdd qcl sky130_fd_sc_hd__inv_1
 

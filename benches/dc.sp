@@ -22,8 +22,8 @@ vtc2 tc2 0 0
 vtc3 tc3 0 0
 
 * warm-up, eight DC inputs, both ends of coarse window 1 for the charge from vref, and a last one
-* Three inputs lie within 0.6 mv of the coarse thresholds at -448, 256 and 448 lsb that the coarse bench measured
-* at tt (-1.0619, 0.6071 and 1.0616 v), where a coarse decision upset by offset must be taken up by the redundant
+* Three inputs lie 1 mv beyond the coarse thresholds at -448, 256 and 448 lsb that the coarse bench measured at
+* tt (-1.0608, 0.6066 and 1.0609 v), where a coarse decision upset by offset must be taken up by the redundant
 * fine steps.
 vinp inp 0 pwl(
 + 0 {vcm+(0)/2} {10*tclk} {vcm+(0)/2} {10*tclk+1n} {vcm+(-1.14)/2}

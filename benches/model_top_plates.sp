@@ -31,7 +31,7 @@ xmain topp topn vinp vinn vref vref trk
 xcoarse ctopp ctopn vinp vinn vref trk low low low low low low vdd vss cdac_coarse
 xjoinm topp topn low minp minn vdd vss comparator_join
 xcmpm minp minn vdd qm qmb vdd vss comparator_main
-xjoinc ctopp ctopn low cinp cinn vdd vss comparator_join series_width=1.25
+xjoinc ctopp ctopn low cinp cinn vdd vss comparator_join
 xcmpc cinp cinn vdd qc qcb vdd vss comparator_coarse
 
 * estimated wiring, as in the converter

@@ -69,9 +69,11 @@ xcpb2 ctopp pb2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=8 mult=8
 xcna2 ctopn na2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=8 mult=8
 xcnb2 ctopn nb2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=8 mult=8
 
-* fixed part, one unit short of a quarter of the main top plate
+* fixed part, two units short of a quarter of the main top plate
 * The coarse groups switch from vres while it droops by 6 to 8 mV during the coarse search, and the main
-* segment's weight is set by vref after the hand-over, which the missing unit makes up (about 0.7%).
-xcpf ctopp vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=19 mult=19
-xcnf ctopn vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=19 mult=19
+* segment's weight is set by vref after the hand-over, which one missing unit makes up (about 0.7%). The
+* other unit makes room for the comparator join's series switches, about 2.6 fF a side, which weigh four
+* times as much here as on the main top plate.
+xcpf ctopp vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=18 mult=18
+xcnf ctopn vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=18 mult=18
 .ends cdac_coarse

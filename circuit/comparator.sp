@@ -27,7 +27,7 @@ xlatchqb outp q vss vss vdd vdd qb sky130_fd_sc_hd__nor2_1
 
 .ends comparator_main
 
-* the coarse comparator is a copy of the main one but for the well of its input pair
+* the coarse comparator is a copy of the main one
 * Its gates join the coarse top plates (about 130 C_u) only once they are sampled, so its input capacitance
 * no longer sets a threshold and only scales the coarse signal by about 15%, against a third less offset.
 .subckt comparator_coarse inp inn clk q qb vdd vss
@@ -36,13 +36,10 @@ xlatchqb outp q vss vss vdd vdd qb sky130_fd_sc_hd__nor2_1
 xclkb clk vss vss vdd vdd clkb sky130_fd_sc_hd__inv_1
 xclki clkb vss vss vdd vdd clki sky130_fd_sc_hd__inv_2
 
-* tail and input pair, well on vdd
-* The pair's well is on vdd rather than on the tail, because a well that swings with the tail kicked the four
-* times smaller coarse top plates up by 0.1 V and left the pair little overdrive at 1.7 V and -20 C. On vdd the
-* pair also cuts off higher in reset, so the tail rises about half as far.
+* tail and input pair
 xmtail tail clki vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the main tail
-xminp xp inp tail vdd sky130_fd_pr__pfet_01v8 w=52 l=0.3 ad=15.08 as=15.08 pd=104.6 ps=104.6 $ as the main pair
-xminn xn inn tail vdd sky130_fd_pr__pfet_01v8 w=52 l=0.3 ad=15.08 as=15.08 pd=104.6 ps=104.6 $ as xminp
+xminp xp inp tail tail sky130_fd_pr__pfet_01v8 w=52 l=0.3 ad=15.08 as=15.08 pd=104.6 ps=104.6 $ as the main pair
+xminn xn inn tail tail sky130_fd_pr__pfet_01v8 w=52 l=0.3 ad=15.08 as=15.08 pd=104.6 ps=104.6 $ as xminp
 
 * regenerative pairs
 xmcrossp outn outp xp vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ as the main pair
@@ -65,7 +62,7 @@ xlatchqb outp q vss vss vdd vdd qb sky130_fd_sc_hd__nor2_1
 * comparator inputs joined to the top plates while join is high and shorted together otherwise
 * The gates then see the top plates only once their swing has ended, so their voltage-dependent charge
 * does not bend the array's steps, and equal charge on both gates moves only the common mode.
-.subckt comparator_join topp topn join inp inn vdd vss series_width=4
+.subckt comparator_join topp topn join inp inn vdd vss
 
 * join request, late on its rising edge only
 * Six delay cells hold the series switches open until the coarse array's follow halves are grounded, which
@@ -93,13 +90,10 @@ xequalise equaliseb vss vss vdd vdd equalise sky130_fd_sc_hd__inv_1
 xequalisesense equalise vss vss vdd vdd equalised sky130_fd_sc_hd__buf_1
 
 * series switches and equaliser
-* The coarse join is built with series_width 1.25 against the main join's 4, so that the switch diffusions take
-* about the same share of both top plates. Those diffusions do not follow the MIM units over the cap corners,
-* and at the main width they moved the coarse thresholds against the main ones by 0.6% from cap high to low.
-xmpn topp series inp vss sky130_fd_pr__nfet_01v8 w={series_width} l=0.15 ad={0.29*series_width} as={0.29*series_width} pd={2*series_width+0.58} ps={2*series_width+0.58} $ 0.4 kohm near the common mode at tt (1.4 kohm at the coarse width), so the top plates take up the pair's kickback during integration
-xmpp topp seriesb inp vdd sky130_fd_pr__pfet_01v8 w={series_width/2} l=0.15 ad={0.145*series_width} as={0.145*series_width} pd={series_width+0.58} ps={series_width+0.58} $ upper part of the top-plate range
-xmnn topn series inn vss sky130_fd_pr__nfet_01v8 w={series_width} l=0.15 ad={0.29*series_width} as={0.29*series_width} pd={2*series_width+0.58} ps={2*series_width+0.58} $ as xmpn
-xmnp topn seriesb inn vdd sky130_fd_pr__pfet_01v8 w={series_width/2} l=0.15 ad={0.145*series_width} as={0.145*series_width} pd={series_width+0.58} ps={series_width+0.58} $ as xmpp
+xmpn topp series inp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 0.8 kohm near the common mode, so the top plates take up the pair's kickback during integration
+xmpp topp seriesb inp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ upper part of the top-plate range
+xmnn topn series inn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xmpn
+xmnp topn seriesb inn vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xmpp
 xmsn inp equalise inn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equalises the gates between joins
 xmsp inp equaliseb inn vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xmsn
 .ends comparator_join

@@ -22,7 +22,7 @@ xgatec ceval clkb vss vss vdd vdd clkc sky130_fd_sc_hd__nand2_1
 xcmpm cinp cinn clkm cmpm cmpmb vdd vss comparator_main
 xcmpc ccinp ccinn clkc cmpc cmpcb vdd vss comparator_coarse
 xjoinm topp topn meval cinp cinn vdd vss comparator_join
-xjoinc ctopp ctopn ceval ccinp ccinn vdd vss comparator_join series_width=1.25
+xjoinc ctopp ctopn ceval ccinp ccinn vdd vss comparator_join
 
 * control
 xcontrol clk rst_n start trim0 trim1 trim2 test_en tc0 tc1 tc2 tc3 cmpm cmpc

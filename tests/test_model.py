@@ -36,7 +36,7 @@ def test_arrays_read_from_the_circuits():
     coarse = model.read_array(CIRCUITS, "cdac_coarse", ("ctopp", "ctopn"))
     assert main.units(1) == main.units(-1) == 15 * 32 + 47
     assert main.following(1) == main.following(-1) == 32
-    assert coarse.units(1) == 64 + 32 + 16 + 19 and coarse.following(-1) == 8
+    assert coarse.units(1) == 64 + 32 + 16 + 18 and coarse.following(-1) == 8
     rails = {capacitor.rail for capacitor in main.capacitors if capacitor.control.startswith(("up", "dn"))}
     assert rails == {"vres"}
 
@@ -123,10 +123,7 @@ def test_larger_msb_weight_widens_a_code_at_the_coarse_boundaries():
     for error, sign in ((0.01, 1), (-0.01, -1)):
         levels = model.transitions(parameters, *scaled_msb(parameters, error))
         inl, dnl, _ = model.errors(levels)
-        # a narrowed code shares its shortfall with the next one where the coarse threshold falls inside it, so
-        # each two neighbouring codes are taken together
-        pairs = dnl[0][:-1] + dnl[0][1:]
-        worst = pairs[np.argmax(np.abs(pairs))]
+        worst = dnl[0][np.argmax(np.abs(dnl[0]))]
         # 64 LSB a coarse step, against the slope that the whole staircase adds
         assert worst == pytest.approx(sign * 64 * 0.01 / (1 + error) - error / (1 + error), abs=0.03)
         assert np.max(np.abs(inl)) == pytest.approx(32 * 0.01, abs=0.03)
