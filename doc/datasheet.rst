@@ -111,8 +111,8 @@ mode, and the charge that equal gates share with the top plates on joining moves
 Two MSB halves a side (units 13 and 14) follow their own input during track and are grounded after the
 top-plate switch opens, so full scale is vref 512 C_u / (C_T - 32 C_u). The comparators are off the top plates
 while the arrays switch, so C_T holds the arrays, the sampler and the wiring alone. The dc bench fits ±1.2148 V
-at tt (1 LSB of 2.373 mV) and ±1.2036 to ±1.2201 V over the four corners (dc bench at the solved trim, CI run
-of commit b8f97ee, extracted reservoir).
+at tt (1 LSB of 2.373 mV) and ±1.2030 to ±1.2195 V over the four corners (dc bench at the solved trim, CI run
+of commit 0111740, extracted reservoir).
 
 Reference charge
 ----------------
@@ -127,9 +127,9 @@ weight of every bank bit measured, because the wiring of each bit does not scale
 entries follow a line in the residue fitted over three conversions in every coarse window.
 
 Over the dc bench's eight inputs and two more at both ends of coarse window 1, the
-charge that one conversion draws from vref (from its own cycle 2 to the next one's) spreads by 27.1 fC at tt,
-32.3 fC at ss_cold, 29.1 fC at ss_hot and 20.6 fC at ff_hot, against 37 fC, 0.5 LSB on C_ref (dc bench at the
-solved trim, CI run of commit b8f97ee, extracted reservoir). At the middle trim the corners gave 39.9 to
+charge that one conversion draws from vref (from its own cycle 2 to the next one's) spreads by 27.9 fC at tt,
+32.1 fC at ss_cold, 29.2 fC at ss_hot and 19.3 fC at ff_hot, against 37 fC, 0.5 LSB on C_ref (dc bench at the
+solved trim without device bypass, CI run of commit 0111740, extracted reservoir). At the middle trim the corners gave 39.9 to
 53.6 fC in earlier runs (runs/attempts/vref_charge_spread.md): the C_aux gain error that the trim takes up also bows the charge over the coarse code.
 
 Redundancy
@@ -141,7 +141,7 @@ coarse comparator is a copy of the main one, and both are joined to their top pl
 .. list-table::
    :header-rows: 1
 
-   * - Term at ff_hot, CI run of commit b8f97ee
+   * - Term at ff_hot, CI run of commit 0111740
      - mV
      - Source
    * - Coarse against main comparator offset, 3 sigma
@@ -176,7 +176,7 @@ long as start stays high and at most 4096 cycles. The tester reads vres_test in 
 difference is the drop on C_ref. Dropping start ends the park early. A drop read through the follower agrees
 with the drop on vres within 0.19 mV from 0 to 56 mV (test-read bench of the reservoir and its follower, tt,
 ss_cold, ss_hot and ff_hot, and the crossed corners, extracted reservoir). On the whole converter at tt the 16
-coarse codes read within 0.143 mV of the drop on vres (test_read_converter bench, CI run of commit b8f97ee,
+coarse codes read within 0.143 mV of the drop on vres (test_read_converter bench, CI run of commit 0111740,
 extracted reservoir). The follower is a cell of its own,
 outside the drawn core, because its body is an isolated p-well in deep n-well.
 
@@ -189,7 +189,7 @@ at trim 4 and codes 0 and 15 at trim 0, takes the drop of the other codes on the
 bank's unit count, and sets the trim that gives the smallest spread over the 16 codes; a trim other than 4 is set
 only when it gains more than 0.05 LSB. The benches do the same on the whole converter: the dc bench converts at
 the solved trim, and the reservoir bench measures the 16 codes at it. The solved trims were 3 at tt, 6 at ss_cold,
-5 at ss_hot and 0 at ff_hot (dc bench, CI run of commit b8f97ee, extracted reservoir). The range is used from
+5 at ss_hot and 0 at ff_hot (dc bench, CI run of commit 0111740, extracted reservoir). The range is used from
 end to end over the corners, and at ff_hot the trim sits at its lowest code.
 
 Model
@@ -252,10 +252,10 @@ Area and power
      - Source
    * - Reservoir core (C_ref, C_aux and C_reset banks, their switches and drivers, vref switch and dummy)
      - 26,634 um2
-     - drawn layout, reservoir configuration, CI run of commit b8f97ee
+     - drawn layout, reservoir configuration, CI run of commit 0111740
    * - sar_control
      - 135.2 um by 135.2 um (18,284 um2), 7,103 um2 of cells
-     - OpenROAD flow, CI run of commit b8f97ee
+     - OpenROAD flow, CI run of commit 0111740
    * - Sampler, main and coarse arrays, comparators, test follower
      - not drawn
      - schematic only
@@ -268,7 +268,7 @@ Area and power
      - Source
    * - vdd (logic, comparators, samplers, drivers)
      - 146.6
-     - power bench, logic as kit cells, three conversions at -0.9, 0 and 0.9 V, CI run of commit b8f97ee
+     - power bench, logic as kit cells, three conversions at -0.9, 0 and 0.9 V, CI run of commit 0111740
    * - vref (reservoir refill and fine bits)
      - 5.4
      - same run

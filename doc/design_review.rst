@@ -52,7 +52,7 @@ Plan review
        scaled by a quarter. The fixed coarse capacitance is one unit short of a quarter, which makes up for the
        droop of vres during the coarse search.
      - coarse-threshold bench at every corner (row coarse_threshold of the project's configuration, 0.5%), with
-       its inputs across the crossings; three dc inputs lie within 0.6 mV of the coarse thresholds measured at tt
+       its inputs across the crossings; three dc inputs lie 1 mV beyond the coarse thresholds measured at tt
    * - The hand-over cannot settle to 1.4 mV in the half cycle before a first fine decision at ss_cold.
      - eats the redundancy margin
      - The hand-over has the whole of c9, the fine search runs from c10 to c16 and reset moves to c17.
@@ -121,10 +121,9 @@ Review of the first cut
    * - The main comparator's offset is 3.8 mV sigma at ff_hot and the quarter-size coarse one about twice
        that, so 3 sigma of their difference with the other terms overdraws the ±16 LSB of redundancy.
      - 3-sigma parts give wrong codes while every row passes
-     - The coarse comparator is a copy of the main one with its pair's well on vdd. The main join's series
-       switches are 4 um, which took the main offset through the join from 11.7 to 2.0 mV sigma at tt, and the
-       coarse join's are 1.25 um, so that their diffusions take the same share of both top plates over the cap
-       corners. The redundancy budget is closed from measured figures in the datasheet.
+     - The coarse comparator is a copy of the main one, and the series switches of the joins are 4 um, which
+       took the main offset through the join from 11.7 to 2.0 mV sigma at tt. The redundancy budget is closed
+       from measured figures in the datasheet.
      - row comparator_offset on the offset bench (3 sigma within ±16.1 mV, 30 fixed-seed samples at tt and
        ff_hot); a dc run at ff_hot with the worst sample and inputs across the outer coarse thresholds,
        recorded outside CI (runs/redundancy)

@@ -357,24 +357,28 @@ model at tt).
 Coarse comparator slow at low supply and cold
 ---------------------------------------------
 
-At ss, -20 C and 1.7 V with passives low, the coarse comparator took 13.6 ns on 0.5 LSB against 5.5 ns for the
-main one, and the coarse threshold ratio was off by 0.65% (0.48% at 85 C), both outside the locked corners (make
-crossings on 4d85e97). The coarse pair's well sat on the tail and swung with it at every evaluation, which lifted
-the four times smaller coarse top plates by 0.1 V, where the pmos pair has little overdrive. The join's series
-switches, of the same size on both joins, gave the coarse plates a non-MIM share of 3.1% against 2.1% on the
-main ones, and the missing fixed unit made up for it only at typical cap. The coarse pair's well is now on vdd,
-the coarse join's series switches are 1.25 um wide instead of 4 um, and the fixed coarse part is back at 19
-units. The worst crossing then gave 6.8 ns and 0.22% (decision and coarse benches at every crossing and locked
-corner, signoff sim, schematic). The coarse comparator takes about 30% more energy a decision (1.2 uW at tt),
-because its pair's drains are recharged from vdd in every reset. The C_aux table and the C_reset decoder were refilled on the
-mended circuit (make tables).
+At ss, -20 C and 1.7 V with passives low, the coarse comparator takes 13.6 ns on 0.5 LSB against 5.5 ns for the
+main one, and the coarse threshold ratio is off by 0.65% (make crossings on 4d85e97). The coarse pair's well sits
+on the tail and swings with it at every evaluation, which lifts the four times smaller coarse top plates by 0.1 V,
+where the pmos pair has little overdrive. The join's series switches, of the same size on both joins, give the
+coarse plates a non-MIM share of 3.1% against 2.1% on the main ones, and the missing fixed unit makes up for it
+only at typical cap.
+
+A mend moved the coarse pair's well to vdd, narrowed the coarse join's series switches from 4 to 1.25 um and put
+the fixed coarse part back at 19 units. It gave 6.8 ns and 0.22% at the worst crossing and met every comparator
+row at the locked corners (runs/crossings/comparators.md, make crossings of the decision and coarse benches on
+4b94055). With the C_aux table and the C_reset decoder refilled on it (make tables), the charge from vref spread
+by 43.5 fC at tt and 56.4 fC at ss_hot (CI run of 487a97b), and with the earlier tables by 38.0 fC at ss_cold and
+40.5 fC at ss_hot (signoff sim dc at every corner), against 37 fC. The refilled tables moved the trim that test
+mode solves at tt from 3 to 2. The mend was withdrawn, so the circuit and its tables are those of 4d85e97, and
+the two crossings stay open until the charge spread is held with it.
 
 Charge from vref under device bypass
 ------------------------------------
 
-The same crossing gave a charge spread of 40.9 fC against 37 fC on the dc bench. With device bypass turned off
-and nothing else changed, the same run gave 19.7 fC and the same codes (signoff sim dc at ff, -20 C, 1.7 V with
-passives low, on 4d85e97), so bypass had frozen the small currents of the integrated charge. At tt it had moved
-the spread by 2 fC. The dc deck and the conversion runs of the table filling and the demo, which integrate the
+At ff, -20 C, 1.7 V with passives low the dc bench gave a charge spread of 40.9 fC against 37 fC (make crossings
+on 4d85e97). With device bypass turned off and nothing else changed, the same run gave 19.7 fC and the same
+codes (signoff sim dc at that crossing), so bypass had frozen the small currents of the integrated charge. At tt
+the spread went from 27.1 to 27.9 fC (signoff sim dc at tt). The dc deck and the conversion runs of the table filling and the demo, which integrate the
 charge from vref, now turn bypass off, at about a third more CPU time a run. The reservoir bench, the whole
 converter's test read and the power bench keep it.

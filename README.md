@@ -24,7 +24,7 @@ during design in [doc/failures.rst](doc/failures.rst).
 
 ## Results
 
-The figures below come from the run of `.ci/run` on a clean clone of commit b8f97ee (`signoff run` on both
+The figures below come from the run of `.ci/run` on a clean clone of commit 0111740 (`signoff run` on both
 configurations). Every converter bench simulates the reservoir core from its extracted layout (Magic's
 extraction with parallel fingers merged) and every other block from its schematic, with SKY130's models; the
 model's figures come from the Python model with its parameters from block simulations at the same corner; the
@@ -35,14 +35,14 @@ electrical characteristics table holds every row with its least, typical and gre
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Source |
 |---|---|---|---|---|---|---|
-| SNDR, 756 mV rms near Nyquist, lowest of 100 mismatch draws (dB) | 57 | 60.33 | 60.32 | 60.19 | 60.12 | model |
+| SNDR, 756 mV rms near Nyquist, lowest of 100 mismatch draws (dB) | 57 | 60.31 | 60.42 | 60.24 | 60.16 | model |
 | Peak INL, untrimmed, mean + 3 sigma of 1000 draws (LSB) | 1 | 0.164 | 0.152 | 0.152 | 0.177 | model |
 | Peak DNL, untrimmed, mean + 3 sigma of 1000 draws (LSB) | 0.7 | 0.160 | 0.148 | 0.148 | 0.177 | model |
 | Model against transistors, eight dc codes (LSB) | 1 | 1 | 1 | 1 | 1 | dc bench and model |
-| DC error after offset and gain fit, eight inputs (LSB) | 2 | 0.44 | 0.66 | 0.49 | 1.07 | dc bench, extracted reservoir |
-| DC error, 3 mismatch samples at tt (LSB) | 2 | 0.49 to 0.77 | | | | dc bench, extracted reservoir |
-| Full scale, differential peak (V) | 1.20 to 1.25 | 1.2148 | 1.2201 | 1.2174 | 1.2036 | dc bench, extracted reservoir |
-| Charge from vref, spread over ten inputs (fC) | 37 | 27.1 | 32.3 | 29.1 | 20.6 | dc bench, extracted reservoir |
+| DC error after offset and gain fit, eight inputs (LSB) | 2 | 0.44 | 0.86 | 0.49 | 1.07 | dc bench, extracted reservoir |
+| DC error, 3 mismatch samples at tt (LSB) | 2 | 0.49 to 0.87 | | | | dc bench, extracted reservoir |
+| Full scale, differential peak (V) | 1.20 to 1.25 | 1.2148 | 1.2195 | 1.2174 | 1.2030 | dc bench, extracted reservoir |
+| Charge from vref, spread over ten inputs, no device bypass (fC) | 37 | 27.9 | 32.1 | 29.2 | 19.3 | dc bench, extracted reservoir |
 | Trim solved by test mode, dc bench | | 3 | 6 | 5 | 0 | dc bench, extracted reservoir |
 | Reservoir spread after trim, after the MSB switch (LSB) | 0.5 | 0.216 | 0.256 | 0.256 | 0.273 | reservoir bench, extracted reservoir |
 | Reservoir spread, 5 mismatch samples a corner (LSB) | 0.5 | 0.216 to 0.264 | 0.223 to 0.266 | 0.286 to 0.319 | 0.249 to 0.285 | reservoir bench, extracted reservoir |
@@ -69,12 +69,14 @@ The converter's configuration ends SIGNOFF OPEN: what fails is on the pending li
 the injection dummy and the device model takes them as field sidewall; the schematic gives 0.043 mV at ff_hot
 (runs/attempts/test_park_droop.md), and the row stands open with a 'tool:' reason. The bootstrapped sampler
 keeps every device within 0.07 to 0.08 V of its supply, but several of its terminal pairs sit at the full supply
-while it holds, so the 1.8 V rating is missed at tt by 67 mV and cannot be met at ff_hot's 1.9 V. The crossed
+while it holds, so the 1.8 V rating is missed at tt by 67 mV and cannot be met at ff_hot's 1.9 V; three recorded
+attempts (runs/attempts/sampler_gate_stress.md) leave the row open with its best figures. The crossed
 corners of the specification's ranges were run outside CI (`make crossings`, runs/crossings/results.md), and
 what failed there is listed in `signoff/pending` as well. The run ended green (SIGNOFF PASS for the reservoir
-core, SIGNOFF OPEN for the converter, 251 unit tests passed) in 51 minutes; its bench runs summed 351
-CPU-minutes and spanned 47.2 minutes on 8 cores. The reservoir bench took 183 CPU-minutes, and the power bench's
-three simulations ran from 29.8 to 47.2 minutes.
+core, SIGNOFF OPEN for the converter, 257 unit tests passed) in 43 minutes; its bench runs summed 303
+CPU-minutes and spanned 40.3 minutes on 8 cores. The reservoir bench took 144 CPU-minutes, the dc bench 61, and
+the power bench's three simulations ran from 24.9 to 40.3 minutes. The dc bench integrates the charge from vref
+without device bypass, which had frozen its small currents and moved the spread by 21 fC at one crossed corner.
 
 ![codes against input for a ramp at tt](doc/ramp_tt.png)
 

@@ -33,3 +33,11 @@ spanning 47.2 minutes on 8 cores. The reservoir bench took 183 CPU-minutes (corn
 mismatch samples 383 to 480), the dc bench 57, the power bench 45 and the whole-converter test read 27. The
 power bench ran from 29.8 to 47.2 minutes and ended the run. The wall time is within 75 minutes; the CPU sum is
 still over the 240 CPU-minutes aimed at, and the mismatch samples of the reservoir bench are most of it.
+
+## Record after the third attempt
+
+`.ci/run` on a clean clone of 0111740, with the dc bench and the conversion runs integrating the charge from vref
+without device bypass (about a third more CPU a dc run): 43 minutes, bench runs 303.1 CPU-minutes spanning 40.3
+minutes on 8 cores. The reservoir bench took 144 CPU-minutes, the dc bench 61, the power bench 39 (from 24.9 to
+40.3 minutes) and the whole-converter test read 22. A whole-converter run spends about 3 s reading its netlist
+with the kit's start-up settings, so the sum is set by the transient itself. No fourth attempt was made.
