@@ -367,7 +367,7 @@ only at typical cap.
 A mend moved the coarse pair's well to vdd, narrowed the coarse join's series switches from 4 to 1.25 um and put
 the fixed coarse part back at 19 units. It gave 6.8 ns and 0.22% at the worst crossing and met every comparator
 row at the locked corners (runs/crossings/comparators.md, make crossings of the decision and coarse benches on
-4b94055). With the C_aux table and the C_reset decoder refilled on it (make tables), the charge from vref spread
+4b94055, and the CI run of 487a97b). With the C_aux table and the C_reset decoder refilled on it (make tables), the charge from vref spread
 by 43.5 fC at tt and 56.4 fC at ss_hot (CI run of 487a97b), and with the earlier tables by 38.0 fC at ss_cold and
 40.5 fC at ss_hot (signoff sim dc at every corner), against 37 fC. The refilled tables moved the trim that test
 mode solves at tt from 3 to 2. The mend was withdrawn, so the circuit and its tables are those of 4d85e97, and
