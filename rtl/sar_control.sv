@@ -123,8 +123,9 @@ module sar_control (
   // phase outputs of the coming cycle
   logic track_next, reference_next, coarse_next, fine_next, valid_next;
 
-  assign track_next     = !busy_next || cycle_next < 5'd4;
-  assign reference_next = track_next || (cycle_next > MSB_CYCLE && cycle_next < LAST_CYCLE);
+  // idle in hold, so that the boost capacitors stay charged however long the idle
+  assign track_next     = busy_next && cycle_next < 5'd4;
+  assign reference_next = !busy_next || track_next || (cycle_next > MSB_CYCLE && cycle_next < LAST_CYCLE);
   assign coarse_next    = busy_next && cycle_next >= 5'd4 && cycle_next < MSB_CYCLE;
   assign fine_next      = busy_next && cycle_next >= 5'd10 && cycle_next < LAST_CYCLE;
   assign valid_next     = busy_next && cycle_next == LAST_CYCLE;
@@ -171,7 +172,7 @@ module sar_control (
       cycle <= 5'd0;
       park_count <= 12'd0;
       test_mode <= 1'b0;
-      trk <= 1'b1;
+      trk <= 1'b0;
       tsh <= 1'b0;
       reference_q <= 1'b1;
       ceval <= 1'b0;

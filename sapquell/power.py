@@ -38,7 +38,7 @@ def edges(table, skip, count):
         raise measure.MeasureError("the clock has fewer than three rising edges")
     period = float(np.median(np.diff(rising)))
 
-    # the first conversion leaves idle with trk already high, so its start shows no trk edge
+    # starts are counted from the warm-up conversion's sample on
     trk = measure.column(table, "v(xdut.trk)")
     samples = measure.crossings(time, trk, half, rising=False)
     if samples.size < skip + count:

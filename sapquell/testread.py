@@ -15,7 +15,7 @@ SAVED = "v(clk) v(xdut.trk) v(xdut.ref_on) v(xdut.vres) v(vres_test)"
 SINK = 20e-6
 PIN_LOAD = 50e-12
 # The follower drives 50 pF from about 4.6 kohm at 20 uA (230 ns), so a park of 60 cycles leaves about
-# 0.05 mV of the drop unsettled at its reading, and the 80 idle cycles at the end settle the track level.
+# 0.05 mV of the drop unsettled at its reading, and the 80 idle cycles at the end settle the level of vref.
 START_CYCLES = 36
 PARK_CYCLES = 60
 END_CYCLES = 80
@@ -30,7 +30,7 @@ def schedule(codes, trim_code=trim.NOMINAL_TRIM):
 
     start rises before the first conversion and stays high, so each conversion follows the last with no idle
     cycle. It falls for one edge to end each park. The pin is read in each park just before start falls, and once
-    in track after the last conversion, because vres is back on vref in every track phase.
+    in the idle after the last conversion, where vres is on vref.
     """
     def level(word, bit):
         return "{vdd}" if word >> bit & 1 else 0
@@ -53,7 +53,7 @@ def schedule(codes, trim_code=trim.NOMINAL_TRIM):
             pins["start"].set((release + 0.5) * CLOCK, "{vdd}")
         begin = release + 9
     stop = begin + END_CYCLES
-    reads["track"] = [(stop - READ_BEFORE) * CLOCK]
+    reads["idle"] = [(stop - READ_BEFORE) * CLOCK]
     return pins, reads, (stop + 0.5) * CLOCK
 
 
@@ -99,7 +99,7 @@ def deck(run, codes, sources):
 
 
 def readings(table, reads, codes):
-    """Pin and vres at each reading, with checks that vres is on vref in track and isolated in the park."""
+    """Pin and vres at each reading, with checks that vres is on vref in the idle and isolated in the park."""
     time = measure.column(table, "time")
     vdd = float(np.max(measure.column(table, "v(clk)")))
     if vdd < 1.0:
@@ -111,9 +111,9 @@ def readings(table, reads, codes):
     trk = measure.column(table, "v(xdut.trk)")
     on = measure.column(table, "v(xdut.ref_on)")
     found = {}
-    for phase, want in (("track", True), ("park", False)):
+    for phase, checks in (("idle", (("ref_on", on, True),)), ("park", (("trk", trk, False), ("ref_on", on, False)))):
         when = np.array(reads[phase])
-        for name, wave in (("trk", trk), ("ref_on", on)):
+        for name, wave, want in checks:
             high = measure.value_at(time, wave, when) > vdd / 2
             if np.any(high != want):
                 wrong = when[high != want][0]
@@ -124,11 +124,11 @@ def readings(table, reads, codes):
 
 def figures(found):
     """Largest difference between the drop that the pin shows and the drop on vres, over the codes."""
-    track, park = found["track"], found["park"]
-    drops = track["vres"][0] - park["vres"]
+    idle, park = found["idle"], found["park"]
+    drops = idle["vres"][0] - park["vres"]
     if np.any(drops < MIN_DROP):
         raise measure.MeasureError(f"vres dropped only {drops.min() * 1e3:.3g} mV in a park")
-    errors = (track["pin"][0] - park["pin"]) - drops
+    errors = (idle["pin"][0] - park["pin"]) - drops
     worst, _ = measure.worst_magnitude(errors)
     return {
         "read_error_mv": abs(worst) * 1e3,

@@ -182,8 +182,8 @@ module sar_control_tb;
     logic [5:0]  fup_e = 6'd0, fdn_e = 6'd0;
     logic        trk_e, ref_e;
 
-    trk_e = idle || (phase >= 0 && phase <= 3);
-    ref_e = (trk_e && (low_half || !after_last)) || (phase >= 9 && phase <= 16 && !parked);
+    trk_e = phase >= 0 && phase <= 3;
+    ref_e = ((idle || trk_e) && (low_half || !after_last)) || (phase >= 9 && phase <= 16 && !parked);
     for (int k = 0; k < 3; k++)
       if (phase >= 5 + k && !returned) begin
         cdn_e[k] = b1_model[3 - k];

@@ -10,7 +10,7 @@ OFFSET = 0.712
 
 
 def synthetic(codes, drops, pin_errors, parked=True):
-    """A bench table from the schedule: vres at 1.2 V in track and 1.2 V less the drop in each park, and a pin that
+    """A bench table from the schedule: vres at 1.2 V in the idle and 1.2 V less the drop in each park, and a pin that
     follows with a fixed gain plus an error at each park reading."""
     _, reads, stop = testread.schedule(codes)
     time = np.linspace(0, stop, int(stop / PERIOD) * 20 + 1)
@@ -69,7 +69,7 @@ def test_refuses_a_missing_column():
         testread.readings(table, reads, [0, 15])
 
 
-def test_schedule_parks_each_code_and_ends_in_track():
+def test_schedule_parks_each_code_and_ends_in_idle():
     codes = [3, 12, 7]
     pins, reads, stop = testread.schedule(codes)
     begin = testread.LEAD + 0.5 + testread.START_CYCLES
@@ -77,17 +77,17 @@ def test_schedule_parks_each_code_and_ends_in_track():
     falls = [time for (time, level), (_, before) in zip(pins["start"].points[1:], pins["start"].points) if level == 0 and before != 0]
     assert falls == pytest.approx([(begin + 8.5 + testread.PARK_CYCLES + index * length) * PERIOD + 1e-10 for index in range(3)])
     assert reads["park"] == pytest.approx([fall - (0.25 * PERIOD + 1e-10) for fall in falls])
-    assert reads["track"] == pytest.approx([(begin + 3 * length + testread.END_CYCLES - 0.25) * PERIOD])
+    assert reads["idle"] == pytest.approx([(begin + 3 * length + testread.END_CYCLES - 0.25) * PERIOD])
     assert stop == pytest.approx((begin + 3 * length + testread.END_CYCLES + 0.5) * PERIOD)
     assert pins["start"].points[-1][1] == 0
     # the second code's pins change in the first park
     assert dict(pins["tc2"].points)[(begin + 9.5) * PERIOD + 1e-10] == "{vdd}"
 
 
-def test_refuses_a_track_reading_outside_track():
+def test_refuses_an_idle_reading_with_vres_off_vref():
     table, reads = synthetic([0, 15], [0.025, 0.025], [0.0, 0.0])
-    table["v(xdut.trk)"][table["time"] > reads["track"][0] - PERIOD] = 0.0
-    with pytest.raises(measure.MeasureError, match="track"):
+    table["v(xdut.ref_on)"][table["time"] > reads["idle"][0] - PERIOD] = 0.0
+    with pytest.raises(measure.MeasureError, match="ref_on is low at the idle"):
         testread.readings(table, reads, [0, 15])
 
 
