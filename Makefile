@@ -94,13 +94,13 @@ crossings: build
 	  echo; cat build/crossings/out/spec/table.md; echo; echo "Every figure that the benches printed:"; echo; echo '```'; \
 	  grep -v -e '^row ' -e '^Not a sign-off' build/crossings/sim.log; echo '```'; } > $(CROSSING_RESULTS)
 
-# convergence of the first-conversion and idle benches under tighter simulator settings, outside CI (about 120
+# convergence of the first-conversion and idle benches under tighter simulator settings, outside CI (about 80
 # CPU-minutes)
 CONVERGENCE_RESULTS ?= runs/convergence/results.md
 .PHONY: convergence
 convergence: build
 	rm -rf build/convergence
-	mkdir -p build/convergence
+	mkdir -p build/convergence $(dir $(CONVERGENCE_RESULTS))
 	signoff sim signoff/sapquell.toml sampler_idle --corner tt,ss_cold,ss_hot,ff_hot -j $(JOBS) --out build/convergence/idle > build/convergence/idle.log
 	signoff sim signoff/sapquell.toml powerup --corner ss_hot,ff_hot --at ramp_ns=10 -j $(JOBS) --out build/convergence/powerup > build/convergence/powerup.log
 	python3 tools/convergence.py sampler_idle build/convergence/idle/spec/sampler_idle/* --jobs $(JOBS) > build/convergence/idle.txt

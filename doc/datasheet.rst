@@ -42,10 +42,12 @@ Pins
      - 36 MHz conversion clock
    * - rst_n
      - input
-     - asynchronous reset, active low; conversions start from the third rising edge after release
+     - asynchronous reset, active low; the converter idles while it is low, and conversions start from the
+       third rising edge after release
    * - start
      - input
-     - converts back to back while high; a conversion in progress finishes when it falls
+     - converts back to back while high; a conversion in progress finishes when it falls, and the converter
+       then idles
    * - trim0..trim2
      - input
      - static C_aux gain trim, 2% steps from -8% (0) to +6% (7), 4 nominal
@@ -102,6 +104,10 @@ D = 64 B1 + 32 + 16 d0 + 16 d1 + 8 d2 + 4 d3 + 2 d4 + d5 + (d6 - 1)/2, clipped t
      - holds
      - C_aux leaves, arrays return, C_reset joins the isolated reservoir, code registered
      - shorted
+   * - idle
+     - holds, boost capacitors charging
+     - reservoir on vref, arrays in track state
+     - shorted, off the top plates
 
 Each comparator is joined to its top plates only while it decides, the coarse one in cycles 4 to 7 and the main
 one in cycles 10 to 16, and its two inputs are shorted together otherwise. The gate charge of the input pairs,
@@ -113,6 +119,25 @@ top-plate switch opens, so full scale is vref 512 C_u / (C_T - 32 C_u). The comp
 while the arrays switch, so C_T holds the arrays, the sampler and the wiring alone. The dc bench fits ±1.2148 V
 at tt (1 LSB of 2.373 mV) and ±1.2030 to ±1.2195 V over the four corners (dc bench at the solved trim, CI run
 of commit 0111740, extracted reservoir).
+
+Idle and start-up
+-----------------
+
+The converter idles in hold while rst_n is low, until start is taken after its release, and whenever start is low
+at the end of a conversion. The sampler then holds with its boost capacitors charging from vdd, the reservoir is
+on vref and the arrays are in their track state, so the first conversion after power-up, after a reset or after
+an idle of any length tracks for cycles 0 to 3 as every conversion does.
+
+With vdd and vref ramped up from zero in 10 ns or 1 us, no initial condition, rst_n released 100 ns after the
+ramp and +0.3 V at the input, the first conversion gave the code of the back-to-back conversions that followed
+at every corner. After the 10 ns ramp the first conversions after an idle of 36 cycles and after a reset did the
+same, except for one code less after the reset at ss_hot. The input lies on a code transition there: with
+device bypass off the first conversion after the idle reads one code less instead, and with xtrtol=1 none does
+(make convergence, runs/convergence/results.md), where the held values moved by less than 5 uV between
+settings. The held top-plate difference of every first conversion lay within 0.05 mV of the back-to-back one at
+every corner (powerup bench, signoff sim on commit 5b0f760, extracted reservoir, logic from the RTL). After an idle of 1 ms the boosted gate of the first track stood
+1.52 V (ss_hot) to 1.56 V (ff_hot) over a 1.2 V input, within 0.01% of its back-to-back level at every corner
+(sampler_idle bench, schematic, same run).
 
 Reference charge
 ----------------
@@ -172,8 +197,8 @@ Test mode
 
 With test_en high at the start of a conversion the top plates are shorted during track, the coarse decisions
 are replaced by tc3..tc0 (tc3 first) and the converter parks after cycle 8 with the reservoir isolated, for as
-long as start stays high and at most 4096 cycles. The tester reads vres_test in track and in the park; the
-difference is the drop on C_ref. Dropping start ends the park early. A drop read through the follower agrees
+long as start stays high and at most 4096 cycles. The tester reads vres_test while the converter idles and in the
+park; the difference is the drop on C_ref. Dropping start ends the park early. A drop read through the follower agrees
 with the drop on vres within 0.19 mV from 0 to 56 mV (test-read bench of the reservoir and its follower, tt,
 ss_cold, ss_hot and ff_hot, and the crossed corners, extracted reservoir). On the whole converter at tt the 16
 coarse codes read within 0.143 mV of the drop on vres (test_read_converter bench, CI run of commit 0111740,

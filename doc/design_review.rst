@@ -155,3 +155,19 @@ corner (7.41 ns, coarse comparator at ss_cold), and the flow's input delay on th
 most and 0.5 ns at least. It also found that `make demo` printed nothing while it ran, and it now reports each of
 its parallel runs as it ends.
 
+Review of the closed corners
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 10 34 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - Idling in track leaves the boost capacitors unrefilled, so first conversions after power-up or a long
+       idle miss by up to 126 codes.
+     - gross codes
+     - Reset and idle in hold, tracking only in cycles 0 to 3.
+     - rows first_conversion, sampler_idle_boost

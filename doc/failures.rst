@@ -382,3 +382,20 @@ codes (signoff sim dc at that crossing), so bypass had frozen the small currents
 the spread went from 27.1 to 27.9 fC (signoff sim dc at tt). The dc deck and the conversion runs of the table filling and the demo, which integrate the
 charge from vref, now turn bypass off, at about a third more CPU time a run. The reservoir bench, the whole
 converter's test read and the power bench keep it.
+
+First conversions through a faded sampling switch
+-------------------------------------------------
+
+The control held trk high through reset and whenever start was low, and the bootstrapped switch refills its
+boost capacitor only in hold. After power-up the first track therefore ran with an uncharged capacitor, and in a
+long idle a charged one leaked away. With vdd and vref ramped up from zero in 10 ns (no initial condition) and
++0.3 V converted back to back at the middle trim, the first code was 623 against 638 at tt and 511 against 637 at
+ss_cold, and after a 1 us ramp 628 at tt (powerup bench on the control of b6e3456, extracted reservoir,
+schematic blocks, logic from the RTL). After an idle of 1 ms in track the boosted gate stood 1.44, 1.05 and 0.69 V over a 1.2 V input at tt,
+ss_hot and ff_hot, against 1.52 to 1.56 V back to back (sampler_idle bench on the same control, schematic). No bench had seen it,
+because each one started from an operating point a few cycles after reset and converted back to back. The
+control now resets and idles in hold, with the reservoir on vref, and tracks only in cycles 0 to 3 of a
+conversion. The first conversions after the ramps, after an idle and after a reset then gave the back-to-back
+code at every corner, with one code less after the reset at ss_hot, where the input lies on a code transition
+that other simulator settings move (make convergence), and the boosted gate after 1 ms of idle stood within 0.01%
+of its back-to-back level (signoff sim on 5b0f760).

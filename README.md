@@ -55,6 +55,8 @@ electrical characteristics table holds every row with its least, typical and gre
 | Test-mode reading error, block (mV) | 0.234 | 0.163 | 0.189 | 0.181 | 0.137 | test_read bench, extracted reservoir |
 | Park droop over 4096 cycles (mV) | 0.234 | 0.014 | 0.011 | 0.497 | 0.533 | test_read bench, extracted reservoir (see below) |
 | Test-mode reading error, whole converter, 16 codes (mV) | 0.234 | 0.143 | | | | test_read_converter bench, extracted reservoir |
+| First conversion after a ramp of vdd and vref from zero, an idle or a reset, against back to back (codes) | 1 | 0 | 0 | 1 | 0 | powerup bench, extracted reservoir, signoff sim on 5b0f760 |
+| Boosted gate after an idle of 1 ms, against back to back (%) | at least 98 | 100.00 | 100.00 | 100.00 | 100.01 | sampler_idle bench, schematic, signoff sim on 5b0f760 |
 | Power at 2 MS/s, vdd and vref (uW) | 250 | 152.0 (146.6 + 5.4) | | | | power bench, logic as kit cells |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | | Icarus |
 | Routing violations, worst setup and hold slack (ns) | 0, 0, 0 | 0, 0.775, 0.112 | | | | OpenROAD flow at slow and fast corners |
@@ -100,9 +102,10 @@ tests) and runs `make test`: the unit tests (pytest), then `signoff run` on ever
 then the CPU time of every bench run, their sum and their span. `make layout` draws the reservoir core and
 `make extract` extracts it and merges its parallel fingers; `make tables` refills the C_aux table and the C_reset
 decoder from whole-converter simulations at tt on that netlist; `make crossings` runs the block benches at the
-crossed corners outside CI; `make flow` runs the place-and-route flow of the logic alone and writes its GDS and
-abstract LEF to `build/flow/views/`; and `make datasheet` redraws the datasheet's curves and its electrical
-characteristics table from the run folders of the last `make signoff`.
+crossed corners outside CI; `make convergence` reruns the first-conversion and idle benches under tighter
+simulator settings and records runs/convergence/results.md; `make flow` runs the place-and-route flow of the
+logic alone and writes its GDS and abstract LEF to `build/flow/views/`; and `make datasheet` redraws the
+datasheet's curves and its electrical characteristics table from the run folders of the last `make signoff`.
 
 ## Tools
 
