@@ -279,8 +279,8 @@ Area and power
      - 26,634 um2
      - drawn layout, reservoir configuration, CI run of commit 0111740
    * - sar_control
-     - 135.2 um by 135.2 um (18,284 um2), 7,103 um2 of cells
-     - OpenROAD flow, CI run of commit 0111740
+     - 134.4 um by 134.4 um (18,069 um2), 7,014 um2 of cells
+     - OpenROAD flow, make flow on the mended sources
    * - Sampler, main and coarse arrays, comparators, test follower
      - not drawn
      - schematic only
@@ -292,17 +292,26 @@ Area and power
      - uW
      - Source
    * - vdd (logic, comparators, samplers, drivers)
-     - 146.6
-     - power bench, logic as kit cells, three conversions at -0.9, 0 and 0.9 V, CI run of commit 0111740
+     - 194.5
+     - power bench, three conversions at -0.9, 0 and 0.9 V, signoff sim on the mended sources
    * - vref (reservoir refill and fine bits)
-     - 5.4
+     - 5.5
      - same run
    * - Total, against 250
-     - 152.0
+     - 199.9
      -
 
 The power bench measures the two supplies of the whole converter. It does not split vdd between the blocks,
-which share the supply inside the converter.
+which share the supply inside the converter. The reservoir core comes from its extracted layout and the other
+analog blocks from their schematics. sar_control is its synthesised netlist, every kit cell of the converter is
+the kit's layout of that cell as extracted by Magic (junction areas and perimeters, in-cell wiring), and every net
+of the logic carries the length that the cell library's wire-load table gives for its fanout. That estimate
+puts 5.67 pF on the logic's nets, against 3.46 pF in the routed layout's extraction (make flow).
+
+sar_control clocks its sequencer and phase outputs (18 flip-flops) in every cycle. Its other 84 flip-flops sit
+behind five of the kit's integrated clock gates (dlclkp_1), one for each group of registers that changes in the
+same cycles. The gates' enables come from the sequencer's state and from start, never from a comparator, and the
+flow builds its clock tree through the gates and times their enables.
 
 Curves
 ------

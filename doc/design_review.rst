@@ -171,3 +171,8 @@ Review of the closed corners
      - gross codes
      - Reset and idle in hold, tracking only in cycles 0 to 3.
      - rows first_conversion, sampler_idle_boost
+   * - With junctions and wire loads, 105 flip-flops clocked in every cycle drew 318.9 uW against 250 at
+       tt.
+     - the power limit missed
+     - Five clock gates, and extracted cell views with wire loads in the power bench.
+     - rows power, power_logic_junctions, power_logic_wires

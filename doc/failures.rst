@@ -399,3 +399,34 @@ conversion. The first conversions after the ramps, after an idle and after a res
 code at every corner, with one code less after the reset at ss_hot, where the input lies on a code transition
 that other simulator settings move (make convergence), and the boosted gate after 1 ms of idle stood within 0.01%
 of its back-to-back level (signoff sim on 5b0f760).
+
+Logic power without junctions, wiring or clock gates
+----------------------------------------------------
+
+The power bench gave 152.0 uW at tt (146.6 uW on vdd and 5.4 uW on vref, CI run of 0111740) with the logic as the
+kit's plain cell netlists, whose transistors carry no junction areas or perimeters and no wiring, and with no wire
+load on the synthesised netlist. sar_control had 105 flip-flops, and every one of them was clocked in every cycle
+at 36 MHz.
+
+The bench now takes every kit cell of the converter from the kit's cell layouts as extracted by Magic, and each
+net of the logic carries the wire length that the cell library's default wire-load table gives for its fanout, at
+the flow's capacitance per um of met1 for signals and of met3 for clocks. Two rows count the logic's transistors
+without junctions and its nets without a wire load. In a first version the views came after the block netlists,
+which carry the kit's plain cells for their own gates. ngspice keeps the first definition of a subcircuit, so the
+blocks' ten kit cells stayed plain, among them the three that the logic also uses (buf_1, nand2_1 and nor2_1),
+while the count read the views alone and gave zero. The views now come first, and the count takes each cell's
+first definition as ngspice does. On the logic of 10f87a3 this bench gave 318.9 uW (313.4 + 5.5, codes 132, 512
+and 891, signoff sim power at tt, schematic blocks, extracted reservoir).
+
+The mend puts the registers behind five of the kit's integrated clock gates, one for each group that changes in
+the same cycles: the coarse decisions, the MSB segment with the aux code, the fine decisions, the code with the
+reset decoder, and the park counter. Their enables come from the sequencer's state and start, never from a
+comparator. The first three coarse decisions are read from cdn_q, which holds them until the code is formed, so
+their copies were dropped. The logic has 102 flip-flops, of which 18 are clocked in every cycle, and the bench
+gives 199.9 uW (194.5 + 5.5, codes 132, 511 and 891, signoff sim power at tt on the same sources). The logic's
+self-checking bench passes on the synthesised netlist and on the flow's routed one in Icarus with the kit's
+functional cell models (1,188 conversions, no failure), and so does its reset test on the synthesised netlist. The
+flow routes the logic without violation, with a worst setup slack of 0.375 ns at the slow corner and a worst hold
+slack of 0.117 ns at the fast corner (make flow on the same sources). The routed logic's extracted wiring in the
+flow's SPEF sums to 3.46 pF on 985 nets, against the 5.67 pF that the estimate puts on the 778 nets of the
+synthesised netlist, so the estimate errs high.

@@ -8,7 +8,7 @@ LIBERTY_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 
 # sources
 export SYNTH_HDL_FRONTEND = slang
-export VERILOG_FILES = $(PROJECT_ROOT)/rtl/sar_control.sv
+export VERILOG_FILES = $(PROJECT_ROOT)/rtl/sar_control.sv $(PROJECT_ROOT)/rtl/sar_clock_gate.sv
 export VERILOG_INCLUDE_DIRS = $(PROJECT_ROOT)/rtl
 export SDC_FILE = $(PROJECT_ROOT)/flow/constraint.sdc
 

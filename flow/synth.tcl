@@ -8,7 +8,7 @@ if {[info exists ::env(PDK_ROOT)]} {
 set liberty $pdk_root/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
 read_liberty -lib $liberty
-read_slang -I rtl rtl/sar_control.sv
+read_slang -D SYNTHESIS -I rtl rtl/sar_control.sv rtl/sar_clock_gate.sv
 synth -flatten -top sar_control
 
 dfflibmap -liberty $liberty -dont_use *lpflow*

@@ -81,7 +81,7 @@ module sar_control (
   logic        busy, parked, test_mode;
   logic [4:0]  cycle;
   logic [11:0] park_count;
-  logic [3:0]  b1;
+  logic        b1_last;
   logic        reference_q;
   logic [2:0]  cup_q, cdn_q;
   logic [14:0] up_q, dn_q;
@@ -141,6 +141,13 @@ module sar_control (
   assign last_edge   = running && cycle == LAST_CYCLE;
   assign first_edge  = start && (!busy || last_edge);
 
+  // coarse code
+  // cdn_q keeps the first three decisions until last_edge, after the code is
+  // read, so only the fourth has a register of its own.
+  logic [3:0] b1;
+
+  assign b1 = {cdn_q[0], cdn_q[1], cdn_q[2], b1_last};
+
   // coarse decision, forced in test mode
   logic [1:0] coarse_step;
   logic       coarse_bit;
@@ -164,13 +171,27 @@ module sar_control (
                   + (fdn_q[4] ? 12'd4 : 12'd0) + (fdn_q[5] ? 12'd2 : 12'd0);
   assign code_sum = {2'b00, b1, 6'd0} + fine_sum - 12'd15;
 
-  // registers
+  // clock gates
+  // Enables come from registered state and start only. cmp_main and cmp_coarse
+  // settle late in the low phase, and a gate's latch must hold its enable well
+  // before the rising edge.
+  logic park_entry;
+  logic coarse_clk, msb_clk, fine_clk, code_clk, park_clk;
+
+  assign park_entry = running && cycle == MSB_CYCLE && test_mode && start;
+
+  sar_clock_gate coarse_gate (.clk, .enable(coarse_edge || last_edge), .gated_clk(coarse_clk));
+  sar_clock_gate msb_gate (.clk, .enable(msb_edge || code_edge || last_edge), .gated_clk(msb_clk));
+  sar_clock_gate fine_gate (.clk, .enable(fine_edge || last_edge), .gated_clk(fine_clk));
+  sar_clock_gate code_gate (.clk, .enable(code_edge || last_edge), .gated_clk(code_clk));
+  sar_clock_gate park_gate (.clk, .enable(parked || park_entry), .gated_clk(park_clk));
+
+  // sequencer and phase outputs, clocked every cycle
   always_ff @(posedge clk or negedge core_rst_n) begin
     if (!core_rst_n) begin
       busy <= 1'b0;
       parked <= 1'b0;
       cycle <= 5'd0;
-      park_count <= 12'd0;
       test_mode <= 1'b0;
       trk <= 1'b0;
       tsh <= 1'b0;
@@ -178,21 +199,10 @@ module sar_control (
       ceval <= 1'b0;
       meval <= 1'b0;
       dvalid <= 1'b0;
-      b1 <= 4'd0;
-      cup_q <= 3'd0;
-      cdn_q <= 3'd0;
-      up_q <= 15'd0;
-      dn_q <= 15'd0;
-      fup_q <= 6'd0;
-      fdn_q <= 6'd0;
-      aux <= 9'd0;
-      rst_q <= 6'd0;
-      dout <= 10'd0;
     end else begin
       busy <= busy_next;
       parked <= parked_next;
       cycle <= cycle_next;
-      park_count <= park_count_next;
 
       trk <= track_next;
       tsh <= track_next && test_en;
@@ -203,15 +213,47 @@ module sar_control (
 
       if (first_edge)
         test_mode <= test_en;
+    end
+  end
 
+  // park counter
+  always_ff @(posedge park_clk or negedge core_rst_n) begin
+    if (!core_rst_n)
+      park_count <= 12'd0;
+    else
+      park_count <= park_count_next;
+  end
+
+  // coarse group
+  always_ff @(posedge coarse_clk or negedge core_rst_n) begin
+    if (!core_rst_n) begin
+      b1_last <= 1'b0;
+      cup_q <= 3'd0;
+      cdn_q <= 3'd0;
+    end else begin
       if (coarse_edge) begin
-        b1[3 - coarse_step] <= coarse_bit;
-        if (coarse_step != 2'd3) begin
+        if (coarse_step == 2'd3)
+          b1_last <= coarse_bit;
+        else begin
           cdn_q[coarse_step] <= coarse_bit;
           cup_q[coarse_step] <= !coarse_bit;
         end
       end
 
+      if (last_edge) begin
+        cup_q <= 3'd0;
+        cdn_q <= 3'd0;
+      end
+    end
+  end
+
+  // MSB group
+  always_ff @(posedge msb_clk or negedge core_rst_n) begin
+    if (!core_rst_n) begin
+      up_q <= 15'd0;
+      dn_q <= 15'd0;
+      aux <= 9'd0;
+    end else begin
       if (msb_edge) begin
         for (int k = 0; k < 15; k++) begin
           dn_q[k] <= k < msb_code;
@@ -220,26 +262,47 @@ module sar_control (
         aux <= coarse_bit ? aux_odd : aux_even;
       end
 
+      if (code_edge)
+        aux <= 9'd0;
+
+      if (last_edge) begin
+        up_q <= 15'd0;
+        dn_q <= 15'd0;
+      end
+    end
+  end
+
+  // fine group
+  always_ff @(posedge fine_clk or negedge core_rst_n) begin
+    if (!core_rst_n) begin
+      fup_q <= 6'd0;
+      fdn_q <= 6'd0;
+    end else begin
       if (fine_edge) begin
         fdn_q[cycle - 5'd10] <= cmp_main;
         fup_q[cycle - 5'd10] <= !cmp_main;
       end
 
+      if (last_edge) begin
+        fup_q <= 6'd0;
+        fdn_q <= 6'd0;
+      end
+    end
+  end
+
+  // code group
+  always_ff @(posedge code_clk or negedge core_rst_n) begin
+    if (!core_rst_n) begin
+      dout <= 10'd0;
+      rst_q <= 6'd0;
+    end else begin
       if (code_edge) begin
         dout <= cmp_main ? clip_code(code_sum) : clip_code(code_sum - 12'd1);
         rst_q <= creset_entry({b1, fdn_q[0], fdn_q[1], fdn_q[2]});
-        aux <= 9'd0;
       end
 
-      if (last_edge) begin
-        cup_q <= 3'd0;
-        cdn_q <= 3'd0;
-        up_q <= 15'd0;
-        dn_q <= 15'd0;
-        fup_q <= 6'd0;
-        fdn_q <= 6'd0;
+      if (last_edge)
         rst_q <= 6'd0;
-      end
     end
   end
 

@@ -13,9 +13,12 @@ CPU_LINE = f"shell {ROOT / 'tools' / 'ngspice_cpu.sh'}"
 TROUBLE = re.compile(r"(?m)^\s*(Error|ERROR)\b|simulation\(s\) aborted|Timestep too small")
 
 
-def converter_includes(header, netlist, logic):
-    """The corner's header, the block netlists, the kit cells, the converter and its logic."""
-    return [f".include {path}" for path in (header, netlist, CELLS, ROOT / "circuit" / "sapquell.sp", logic)]
+def converter_includes(header, netlist, logic, views=None):
+    """The corner's header, the block netlists, the kit cells, the converter and its logic. ngspice keeps the
+    first definition of a subcircuit, and the block netlists carry the kit's plain cells, so views of the kit
+    cells, where given, come first and stand in for the plain library."""
+    libraries = (views, netlist) if views else (netlist, CELLS)
+    return [f".include {path}" for path in (header, *libraries, ROOT / "circuit" / "sapquell.sp", logic)]
 
 
 def start(run, text, environment=None):

@@ -1,4 +1,5 @@
-"""Supply and reference power of the whole converter, with the synthesised logic as kit cells, at 2 MS/s."""
+"""Supply and reference power of the whole converter at 2 MS/s, with the synthesised logic as the kit's extracted cells
+and a wire load on every net."""
 
 import argparse
 import os
@@ -23,7 +24,52 @@ TOLERANCE = 30
 RUNS = ((-0.9,), (0.0,), (0.9,))
 # the reset synchroniser delays the first conversion to the clk edge at 3.5 cycles
 FIRST = 3.5
+# make synth: the logic with a wire load on every net, and the extracted views of every kit cell of the converter
 LOGIC = ROOT / "build" / "synth" / "sar_control.sp"
+VIEWS = ROOT / "build" / "synth" / "cell_views.spice"
+SUPPLIES = {"vdd", "vss", "0"}
+
+
+def parasitics(logic_text, library_texts):
+    """Transistors of the logic's cells without junction areas and perimeters, and nets of the logic without a
+    wire load. The libraries come in the deck's order, and a cell counts by its first definition, which is the
+    one that ngspice keeps."""
+    bodies = {}
+    for text in library_texts:
+        name = None
+        for line in text.splitlines():
+            words = line.split()
+            if words and words[0].lower() == ".subckt":
+                name = words[1] if words[1] not in bodies else None
+                if name:
+                    bodies[name] = []
+            elif words and words[0].lower().startswith(".ends"):
+                name = None
+            elif name and words and not line.startswith("*"):
+                bodies[name].append(words)
+    bare = {cell: sum(1 for words in lines if any("fet" in word for word in words)
+                      and not {"ad", "as", "pd", "ps"} <= {word.split("=")[0] for word in words})
+            for cell, lines in bodies.items()}
+
+    inside, nets, loaded, transistors = False, set(), set(), 0
+    for line in logic_text.splitlines():
+        words = line.split()
+        if not words or line.startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            inside = True
+        elif words[0].lower().startswith(".ends"):
+            inside = False
+        elif inside and words[0][0].lower() == "x":
+            if words[-1] not in bare:
+                raise measure.MeasureError(f"no library of the deck holds {words[-1]}")
+            transistors += bare[words[-1]]
+            nets.update(node for node in words[1:-1] if node.lower() not in SUPPLIES and not node.endswith("_open"))
+        elif inside and words[0][0].lower() == "c":
+            loaded.add(words[1])
+    if not nets:
+        raise measure.MeasureError("the logic netlist holds no cell")
+    return {"logic_bare_transistors": transistors, "logic_bare_nets": len(nets - loaded)}
 
 
 def edges(table, skip, count):
@@ -135,7 +181,7 @@ def deck(inputs, sources):
     stop = (FIRST + CYCLES * (len(inputs) + 1) + 0.5) * period
     lines = [
         "* power bench with the synthesised logic",
-        *ngspice.converter_includes(header, netlist, LOGIC),
+        *ngspice.converter_includes(header, netlist, LOGIC, views=VIEWS),
         "* Under trapezoidal integration a flip-flop of the sequencer changed state on a falling clock edge, crossed",
         "* by time steps of 200 to 400 ps, and a conversion lost a cycle. Gear integration does not ring on such steps.",
         ".option method=gear",
@@ -169,8 +215,9 @@ def deck(inputs, sources):
 
 def simulate(folder, sources):
     """Every run side by side; returns their tables and the CPU seconds that ngspice reports for them all."""
-    if not LOGIC.is_file():
-        raise measure.MeasureError(f"{LOGIC} is not built; run make synth")
+    for path in (LOGIC, VIEWS):
+        if not path.is_file():
+            raise measure.MeasureError(f"{path} is not built; run make synth")
     decks = {folder / f"run{index}": deck(inputs, sources) for index, inputs in enumerate(RUNS)}
     seconds = ngspice.run_all(decks)
     return [measure.read_table(run / "power.txt") for run in decks], seconds
@@ -183,8 +230,9 @@ def main(argv=None):
 
     def measured():
         header, netlist = measure.signoff_files()
+        found = parasitics(LOGIC.read_text(), [VIEWS.read_text(), Path(netlist).read_text()])
         tables, seconds = simulate(options.folder.resolve(), (header, netlist))
-        return figures(tables, count=len(RUNS[0])) | {"cpu_seconds": seconds}
+        return figures(tables, count=len(RUNS[0])) | found | {"cpu_seconds": seconds}
 
     return measure.report(measured)
 

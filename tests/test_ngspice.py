@@ -62,3 +62,10 @@ def test_converter_includes_name_every_part(tmp_path):
     assert lines[0] == ".include header.sp" and lines[1] == ".include netlist.sp"
     assert lines[2].endswith("sky130_fd_sc_hd.spice") and lines[3].endswith("circuit/sapquell.sp")
     assert lines[4] == ".include logic.sp"
+
+
+def test_converter_includes_put_views_first():
+    lines = ngspice.converter_includes("header.sp", "netlist.sp", "logic.sp", "views.sp")
+    assert lines[:3] == [".include header.sp", ".include views.sp", ".include netlist.sp"]
+    assert not any(line.endswith("sky130_fd_sc_hd.spice") for line in lines)
+    assert lines[3].endswith("circuit/sapquell.sp") and lines[4] == ".include logic.sp"

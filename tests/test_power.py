@@ -147,9 +147,13 @@ def fake_runs(table_text, error=None):
 
 
 def test_simulate_fails_on_an_error_or_a_garbled_table(monkeypatch, tmp_path):
-    logic = tmp_path / "sar_control.sp"
+    logic, views = tmp_path / "sar_control.sp", tmp_path / "cell_views.spice"
     logic.write_text("* logic\n")
     monkeypatch.setattr(power, "LOGIC", logic)
+    monkeypatch.setattr(power, "VIEWS", views)
+    with pytest.raises(measure.MeasureError, match="not built"):
+        power.simulate(tmp_path / "unbuilt", ("h", "n"))
+    views.write_text("* views\n")
     monkeypatch.setattr(power.ngspice, "run_all", fake_runs("time v(clk)\n0 0\n", "ngspice failed in run0"))
     with pytest.raises(measure.MeasureError, match="ngspice failed"):
         power.simulate(tmp_path / "error", ("h", "n"))
@@ -182,3 +186,51 @@ def test_runs_of_one_input_each(tmp_path):
         assert found["vdd_uw"] == pytest.approx(90, rel=1e-6)
         assert found["vref_uw"] == pytest.approx(1.2 * (6e-12 + 3e-13) / (54 * PERIOD) * 1e6, rel=1e-6)
     assert [power.figures(tables, count=1)[f"code{index}"] for index in range(3)] == list(codes)
+
+
+VIEWS = """\
+* views
+.subckt inv A VGND VNB VPB VPWR Y
+X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 ad=0.1 pd=1 as=0.1 ps=1 w=0.65 l=0.15
+X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+C0 A Y 0.1f
+.ends inv
+.subckt tie VGND VNB VPB VPWR HI LO
+X0 VPWR HI sky130_fd_pr__res_generic_po w=0.48 l=0.045
+.ends tie
+"""
+
+LOGIC = """\
+* logic
+.subckt ring a y vdd vss
+x1 a vss vss vdd vdd b inv
+x2 b vss vss vdd vdd c inv
+x3 c vss vss vdd vdd y inv
+x4 vss vss vdd vdd x4_HI_open t tie
+cwire0 a vss 1f
+cwire1 b vss 1f
+cwire2 y vss 1f
+.ends ring
+"""
+
+
+def test_parasitics_counted():
+    # three inverters with one bare transistor each, and net c without a wire load
+    assert power.parasitics(LOGIC, [VIEWS]) == {"logic_bare_transistors": 3, "logic_bare_nets": 2}
+    loaded = LOGIC.replace("cwire2", "cwire3 c vss 1f\ncwire4 t vss 1f\ncwire2")
+    whole = VIEWS.replace("w=1 l=0.15", "ad=0.2 pd=2 as=0.2 ps=2 w=1 l=0.15")
+    assert power.parasitics(loaded, [whole]) == {"logic_bare_transistors": 0, "logic_bare_nets": 0}
+    # ngspice keeps the first definition: a plain inverter ahead of the view makes all three bare again
+    assert power.parasitics(loaded, [VIEWS, whole]) == {"logic_bare_transistors": 3, "logic_bare_nets": 0}
+    assert power.parasitics(loaded, [whole, VIEWS]) == {"logic_bare_transistors": 0, "logic_bare_nets": 0}
+
+
+@pytest.mark.parametrize("logic, views", [
+    (LOGIC.replace(" inv\n", " nand\n", 1), [VIEWS]),
+    ("* empty\n.subckt ring a vdd vss\n.ends ring\n", [VIEWS]),
+    (LOGIC, [""]),
+    (LOGIC, []),
+])
+def test_parasitics_garbled(logic, views):
+    with pytest.raises(measure.MeasureError):
+        power.parasitics(logic, views)

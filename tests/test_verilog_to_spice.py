@@ -125,3 +125,66 @@ def test_command_line_fails_on_garbled_input(tmp_path):
                                     "--output", str(output)])
     assert status != 0
     assert not output.exists()
+
+
+LIBERTY = """\
+library (tiny) {
+    wire_load("Small") {
+      capacitance : 1.42e-05;
+      slope : 5.0;
+      fanout_length( 1, 10.0);
+      fanout_length( 2, 20.0);
+    }
+    wire_load("Large") {
+      slope : 50.0;
+      fanout_length( 1, 100.0);
+    }
+    default_wire_load : "Small" ;
+}
+"""
+
+RC_SCRIPT = """\
+set_layer_rc -layer met1 -capacitance 1.0E-04 -resistance 8.929e-04
+set_layer_rc -layer met3 -capacitance 2.0e-04 -resistance 1.567e-04
+set_wire_rc -signal -layer met1
+set_wire_rc -clock -layer met3
+"""
+
+
+def test_wire_load_tables():
+    assert verilog_to_spice.liberty_wire_lengths(LIBERTY) == ([10.0, 20.0], 5.0)
+    assert verilog_to_spice.layer_capacitances(RC_SCRIPT) == pytest.approx((0.1e-15, 0.2e-15))
+    load = verilog_to_spice.WireLoad([10.0, 20.0], 5.0, 0.1e-15, 0.2e-15)
+    assert load.capacitance(1) == pytest.approx(1e-15)
+    assert load.capacitance(2, clock=True) == pytest.approx(4e-15)
+    assert load.capacitance(4) == pytest.approx(3e-15)
+    assert load.capacitance(0) == 0
+
+
+def test_wire_load_on_every_net(cell_ports):
+    load = verilog_to_spice.WireLoad([10.0, 20.0], 5.0, 0.1e-15, 0.2e-15)
+    lines = convert(NETLIST, cell_ports, {"a": "in"}, source="tiny.v", wire_load=load).splitlines()
+    assert lines[:len(EXPECTED.splitlines()) - 1] == EXPECTED.splitlines()[:-1]
+    found = {line.split()[1]: line.split()[3] for line in lines if line.startswith("cwire")}
+    # _0_ drives the inverter and the flip-flop, clk is routed as a clock, ports load once
+    assert found == {"_0_": "2f", "_5_": "1f", "clk": "2f", "in0": "1f", "in1": "1f", "q0": "1f", "q1": "1f", "y": "1f"}
+
+
+@pytest.mark.parametrize("garbled", [
+    LIBERTY.replace('default_wire_load : "Small" ;', ""),
+    LIBERTY.replace('default_wire_load : "Small"', 'default_wire_load : "Medium"'),
+    LIBERTY.replace("fanout_length( 2, 20.0);", "fanout_length( 3, 20.0);"),
+    LIBERTY.replace("slope : 5.0;", ""),
+])
+def test_garbled_liberty_fails(garbled):
+    with pytest.raises(NetlistError):
+        verilog_to_spice.liberty_wire_lengths(garbled)
+
+
+@pytest.mark.parametrize("garbled", [
+    RC_SCRIPT.replace("set_wire_rc -clock -layer met3", ""),
+    RC_SCRIPT.replace("set_wire_rc -signal -layer met1", "set_wire_rc -signal -layer met2"),
+])
+def test_garbled_rc_script_fails(garbled):
+    with pytest.raises(NetlistError):
+        verilog_to_spice.layer_capacitances(garbled)

@@ -57,9 +57,10 @@ electrical characteristics table holds every row with its least, typical and gre
 | Test-mode reading error, whole converter, 16 codes (mV) | 0.234 | 0.143 | | | | test_read_converter bench, extracted reservoir |
 | First conversion after a ramp of vdd and vref from zero, an idle or a reset, against back to back (codes) | 1 | 0 | 0 | 1 | 0 | powerup bench, extracted reservoir, signoff sim on 5b0f760 |
 | Boosted gate after an idle of 1 ms, against back to back (%) | at least 98 | 100.00 | 100.00 | 100.00 | 100.01 | sampler_idle bench, schematic, signoff sim on 5b0f760 |
-| Power at 2 MS/s, vdd and vref (uW) | 250 | 152.0 (146.6 + 5.4) | | | | power bench, logic as kit cells |
+| Power at 2 MS/s, vdd and vref (uW) | 250 | 199.9 (194.5 + 5.5) | | | | power bench, extracted reservoir, logic as the kit's extracted cells with wire loads, signoff sim on the mended sources |
+| Logic transistors without junctions, logic nets without a wire load | 0, 0 | 0, 0 | | | | power bench |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | | Icarus |
-| Routing violations, worst setup and hold slack (ns) | 0, 0, 0 | 0, 0.775, 0.112 | | | | OpenROAD flow at slow and fast corners |
+| Routing violations, worst setup and hold slack (ns) | 0, 0, 0 | 0, 0.375, 0.117 | | | | OpenROAD flow at slow and fast corners, make flow on the mended sources |
 
 The reservoir core's own configuration passed: zero DRC errors in KLayout and Magic, an LVS match and a
 hand-over residue within 0.2 mV at every corner (settle bench on the extracted netlist), with its planted layout
@@ -110,8 +111,8 @@ datasheet's curves and its electrical characteristics table from the run folders
 ## Tools
 
 The project needs ngspice with its XSPICE code models and Icarus (d_cosim), Icarus Verilog, Yosys, OpenROAD
-with OpenROAD-flow-scripts, Magic and KLayout (through `signoff`), SKY130 under `$PDK_ROOT`, Python 3 with numpy,
-matplotlib, pytest and gdstk, and
-`signoff`, the sign-off command of this workplace, which runs the benches at every corner and mismatch sample
-and holds each figure to the specification's limits. Its last line is the verdict, and only SIGNOFF PASS is
+with OpenROAD-flow-scripts, Magic (the kit cells' extracted views, and through `signoff`), KLayout (through
+`signoff`), SKY130 under `$PDK_ROOT`, Python 3 with numpy, matplotlib, pytest and gdstk, and `signoff`, the
+sign-off command of this workplace, which runs the benches at every corner and mismatch sample and holds each
+figure to the specification's limits. Its last line is the verdict, and only SIGNOFF PASS is
 signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
