@@ -280,7 +280,7 @@ Area and power
      - drawn layout, reservoir configuration, CI run of commit 0111740
    * - sar_control
      - 134.4 um by 134.4 um (18,069 um2), 7,014 um2 of cells
-     - OpenROAD flow, make flow on the mended sources
+     - OpenROAD flow, CI run of 5d2e153
    * - Sampler, main and coarse arrays, comparators, test follower
      - not drawn
      - schematic only
@@ -293,7 +293,7 @@ Area and power
      - Source
    * - vdd (logic, comparators, samplers, drivers)
      - 194.5
-     - power bench, three conversions at -0.9, 0 and 0.9 V, signoff sim on the mended sources
+     - power bench, three conversions at -0.9, 0 and 0.9 V, CI run of 5d2e153
    * - vref (reservoir refill and fine bits)
      - 5.5
      - same run

@@ -423,10 +423,11 @@ the same cycles: the coarse decisions, the MSB segment with the aux code, the fi
 reset decoder, and the park counter. Their enables come from the sequencer's state and start, never from a
 comparator. The first three coarse decisions are read from cdn_q, which holds them until the code is formed, so
 their copies were dropped. The logic has 102 flip-flops, of which 18 are clocked in every cycle, and the bench
-gives 199.9 uW (194.5 + 5.5, codes 132, 511 and 891, signoff sim power at tt on the same sources). The logic's
-self-checking bench passes on the synthesised netlist and on the flow's routed one in Icarus with the kit's
-functional cell models (1,188 conversions, no failure), and so does its reset test on the synthesised netlist. The
-flow routes the logic without violation, with a worst setup slack of 0.375 ns at the slow corner and a worst hold
-slack of 0.117 ns at the fast corner (make flow on the same sources). The routed logic's extracted wiring in the
-flow's SPEF sums to 3.46 pF on 985 nets, against the 5.67 pF that the estimate puts on the 778 nets of the
-synthesised netlist, so the estimate errs high.
+gives 199.9 uW (194.5 + 5.5, codes 132, 511 and 891, signoff sim power at tt on the sources of 5d2e153, and the
+same figure in its CI run). The logic's self-checking bench passes on the synthesised netlist and on the flow's
+routed one in Icarus with the kit's functional cell models (1,188 conversions, no failure), and so does its reset
+test on the synthesised netlist, in runs outside CI with no make target. The flow routes the logic without
+violation, with a worst setup slack of 0.375 ns at the slow corner and a worst hold slack of 0.117 ns at the fast
+corner (make flow on the same sources, and its CI run). The routed logic's extracted wiring in the flow's SPEF
+sums to 3.46 pF on 985 nets, against the 5.67 pF that the estimate puts on the 778 nets of the synthesised
+netlist, so the estimate errs high.

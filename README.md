@@ -57,10 +57,10 @@ electrical characteristics table holds every row with its least, typical and gre
 | Test-mode reading error, whole converter, 16 codes (mV) | 0.234 | 0.143 | | | | test_read_converter bench, extracted reservoir |
 | First conversion after a ramp of vdd and vref from zero, an idle or a reset, against back to back (codes) | 1 | 0 | 0 | 1 | 0 | powerup bench, extracted reservoir, signoff sim on 5b0f760 |
 | Boosted gate after an idle of 1 ms, against back to back (%) | at least 98 | 100.00 | 100.00 | 100.00 | 100.01 | sampler_idle bench, schematic, signoff sim on 5b0f760 |
-| Power at 2 MS/s, vdd and vref (uW) | 250 | 199.9 (194.5 + 5.5) | | | | power bench, extracted reservoir, logic as the kit's extracted cells with wire loads, signoff sim on the mended sources |
+| Power at 2 MS/s, vdd and vref (uW) | 250 | 199.9 (194.5 + 5.5) | | | | power bench, extracted reservoir, logic as the kit's extracted cells with wire loads, CI run of 5d2e153 |
 | Logic transistors without junctions, logic nets without a wire load | 0, 0 | 0, 0 | | | | power bench |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | | Icarus |
-| Routing violations, worst setup and hold slack (ns) | 0, 0, 0 | 0, 0.375, 0.117 | | | | OpenROAD flow at slow and fast corners, make flow on the mended sources |
+| Routing violations, worst setup and hold slack (ns) | 0, 0, 0 | 0, 0.375, 0.117 | | | | OpenROAD flow at slow and fast corners, CI run of 5d2e153 |
 
 The reservoir core's own configuration passed: zero DRC errors in KLayout and Magic, an LVS match and a
 hand-over residue within 0.2 mV at every corner (settle bench on the extracted netlist), with its planted layout
@@ -80,6 +80,11 @@ core, SIGNOFF OPEN for the converter, 257 unit tests passed) in 43 minutes; its 
 CPU-minutes and spanned 40.3 minutes on 8 cores. The reservoir bench took 144 CPU-minutes, the dc bench 61, and
 the power bench's three simulations ran from 24.9 to 40.3 minutes. The dc bench integrates the charge from vref
 without device bypass, which had frozen its small currents and moved the spread by 21 fC at one crossed corner.
+
+The run of `.ci/run` on a clean clone of 5d2e153, which gave the power and flow rows, ended the same way (303
+unit tests passed) in 88 minutes. Its bench runs summed 583 CPU-minutes and spanned 82.8 minutes, and the power
+bench, whose three simulations take 99 CPU-minutes with the kit cells' extracted views, ran from 43.7 to 82.8
+minutes and ended the run.
 
 ![codes against input for a ramp at tt](doc/ramp_tt.png)
 

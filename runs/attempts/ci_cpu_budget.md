@@ -41,3 +41,12 @@ without device bypass (about a third more CPU a dc run): 43 minutes, bench runs 
 minutes on 8 cores. The reservoir bench took 144 CPU-minutes, the dc bench 61, the power bench 39 (from 24.9 to
 40.3 minutes) and the whole-converter test read 22. A whole-converter run spends about 3 s reading its netlist
 with the kit's start-up settings, so the sum is set by the transient itself. No fourth attempt was made.
+
+## Record of 5d2e153
+
+`.ci/run` on a clean clone of 5d2e153, after the first-conversion and idle benches and with the power bench
+taking every kit cell from its extracted layout and a wire load on every net of the logic: 88 minutes, bench runs
+583 CPU-minutes spanning 82.8 minutes on 8 cores. The reservoir bench took 271 CPU-minutes, the power bench 99
+(39 with the kit's plain cells), the dc bench 82, the whole-converter test read 37 and the first-conversion
+bench 32. The power bench started at 43.7 minutes and ended the run alone at 82.8. No attempt was made on this
+run.
