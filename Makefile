@@ -5,7 +5,8 @@ CELL_LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd
 FLOW_RC := $(FLOW_HOME)/platforms/sky130hd/setRC.tcl
 
 IVERILOG := iverilog -g2012
-RTL := rtl/sar_control.sv rtl/sar_clock_gate.sv rtl/caux_table.svh rtl/creset_table.svh
+RTL_SOURCES := rtl/sar_control.sv rtl/sar_clock_gate.sv
+RTL := $(RTL_SOURCES) rtl/caux_table.svh rtl/creset_table.svh
 PORT_NAMES := --rename test_code=tc --rename cmp_main=cmpm --rename cmp_coarse=cmpc
 
 .PHONY: build cosim synth logic-test layout extract
@@ -17,11 +18,11 @@ cosim: build/cosim/sar_control.vvp build/cosim/sar_control_trace.vvp
 
 build/cosim/sar_control.vvp: rtl/sar_control_cosim.sv $(RTL)
 	mkdir -p $(@D)
-	$(IVERILOG) -I rtl -s sar_control_cosim -o $@ rtl/sar_control_cosim.sv rtl/sar_control.sv rtl/sar_clock_gate.sv
+	$(IVERILOG) -I rtl -s sar_control_cosim -o $@ rtl/sar_control_cosim.sv $(RTL_SOURCES)
 
 build/cosim/sar_control_trace.vvp: tb/sar_control_trace_tb.sv $(RTL)
 	mkdir -p $(@D)
-	$(IVERILOG) -I rtl -s sar_control_trace_tb -o $@ tb/sar_control_trace_tb.sv rtl/sar_control.sv rtl/sar_clock_gate.sv
+	$(IVERILOG) -I rtl -s sar_control_trace_tb -o $@ tb/sar_control_trace_tb.sv $(RTL_SOURCES)
 
 # logic as kit cells with a wire load on every net, and the extracted views of every kit cell of the converter,
 # for the power bench
@@ -43,9 +44,9 @@ build/synth/cell_views.spice: build/synth/sar_control.v circuit/*.sp benches/inc
 # Icarus looks for an include in the -I folders in order, so tb/tables stands in for rtl.
 logic-test: $(RTL) tb/sar_control_tb.sv tb/sar_control_reset_tb.sv tb/tables/caux_table.svh tb/tables/creset_table.svh
 	mkdir -p build/logic
-	$(IVERILOG) -I rtl -o build/logic/sar_control_tb.vvp tb/sar_control_tb.sv rtl/sar_control.sv rtl/sar_clock_gate.sv
-	$(IVERILOG) -I tb/tables -I rtl -o build/logic/sar_control_tables_tb.vvp tb/sar_control_tb.sv rtl/sar_control.sv rtl/sar_clock_gate.sv
-	$(IVERILOG) -I rtl -o build/logic/sar_control_reset_tb.vvp tb/sar_control_reset_tb.sv rtl/sar_control.sv rtl/sar_clock_gate.sv
+	$(IVERILOG) -I rtl -o build/logic/sar_control_tb.vvp tb/sar_control_tb.sv $(RTL_SOURCES)
+	$(IVERILOG) -I tb/tables -I rtl -o build/logic/sar_control_tables_tb.vvp tb/sar_control_tb.sv $(RTL_SOURCES)
+	$(IVERILOG) -I rtl -o build/logic/sar_control_reset_tb.vvp tb/sar_control_reset_tb.sv $(RTL_SOURCES)
 	vvp -n build/logic/sar_control_tb.vvp > build/logic/sar_control_tb.log || { cat build/logic/sar_control_tb.log; exit 1; }
 	vvp -n build/logic/sar_control_tables_tb.vvp > build/logic/sar_control_tables_tb.log || { cat build/logic/sar_control_tables_tb.log; exit 1; }
 	vvp -n build/logic/sar_control_reset_tb.vvp > build/logic/sar_control_reset_tb.log || { cat build/logic/sar_control_reset_tb.log; exit 1; }

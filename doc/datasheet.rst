@@ -306,7 +306,7 @@ which share the supply inside the converter. The reservoir core comes from its e
 analog blocks from their schematics. sar_control is its synthesised netlist, every kit cell of the converter is
 the kit's layout of that cell as extracted by Magic (junction areas and perimeters, in-cell wiring), and every net
 of the logic carries the length that the cell library's wire-load table gives for its fanout. That estimate
-puts 5.67 pF on the logic's nets, against 3.46 pF in the routed layout's extraction (make flow).
+puts 5.67 pF on the logic's nets, against 3.46 pF in the routed layout's extraction (make flow on 5d2e153).
 
 sar_control clocks its sequencer and phase outputs (18 flip-flops) in every cycle. Its other 84 flip-flops sit
 behind five of the kit's integrated clock gates (dlclkp_1), one for each group of registers that changes in the

@@ -58,7 +58,7 @@ electrical characteristics table holds every row with its least, typical and gre
 | First conversion after a ramp of vdd and vref from zero, an idle or a reset, against back to back (codes) | 1 | 0 | 0 | 1 | 0 | powerup bench, extracted reservoir, signoff sim on 5b0f760 |
 | Boosted gate after an idle of 1 ms, against back to back (%) | at least 98 | 100.00 | 100.00 | 100.00 | 100.01 | sampler_idle bench, schematic, signoff sim on 5b0f760 |
 | Power at 2 MS/s, vdd and vref (uW) | 250 | 199.9 (194.5 + 5.5) | | | | power bench, extracted reservoir, logic as the kit's extracted cells with wire loads, CI run of 5d2e153 |
-| Logic transistors without junctions, logic nets without a wire load | 0, 0 | 0, 0 | | | | power bench |
+| Logic transistors without junctions, logic nets without a wire load | 0, 0 | 0, 0 | | | | power bench, CI run of 5d2e153 |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | | Icarus |
 | Routing violations, worst setup and hold slack (ns) | 0, 0, 0 | 0, 0.375, 0.117 | | | | OpenROAD flow at slow and fast corners, CI run of 5d2e153 |
 
