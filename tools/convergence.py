@@ -10,7 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from sapquell import idle, measure, ngspice, powerup  # noqa: E402
+from sapquell import idle, measure, ngspice, power, powerup  # noqa: E402
 
 VARIANTS = {
     "configuration": (None, None),
@@ -30,7 +30,23 @@ def first_conversions(folder, original):
     return powerup.figures(powerup.conversions(measure.read_table(folder / "powerup.txt")), events)
 
 
-BENCHES = {"sampler_idle": sampler_idle, "powerup": first_conversions}
+def supply_power(folder, original):
+    tables = [measure.read_table(run / "power.txt") for run in sorted(folder.glob("run*"))]
+    found = power.figures(tables, count=1)
+    return {key: value for key, value in found.items() if key.endswith("_uw") or key.startswith("code")}
+
+
+BENCHES = {"sampler_idle": sampler_idle, "powerup": first_conversions, "power": supply_power}
+
+
+def decks(folder):
+    """The decks of a run folder: its own run.sp, or one in each run subfolder under the folder's header."""
+    if (folder / "run.sp").is_file():
+        return [folder / "run.sp"]
+    found = sorted(folder.glob("run*/run.sp"))
+    if not found:
+        raise measure.MeasureError(f"{folder} holds no run.sp")
+    return found
 
 
 def variant(folder, name, options, divide):
@@ -48,20 +64,23 @@ def variant(folder, name, options, divide):
         words[word.split("=")[0]] = word
     header = header.replace(lines[0], ".option " + " ".join(words.values()))
     (target / "header.spice").write_text(header)
-    deck = (target / "run.sp").read_text().replace(str(folder) + "/", str(target) + "/")
-    tran = [line for line in deck.splitlines() if line.startswith(".tran")]
-    if len(tran) != 1:
-        raise measure.MeasureError(f"{folder / 'run.sp'} holds {len(tran)} .tran lines, not one")
-    if divide:
-        words = tran[0].split()
-        if len(words) < 5:
-            raise measure.MeasureError(f"the .tran line of {folder / 'run.sp'} sets no largest step")
-        words[1] = f"{ngspice_value(words[1]) / divide:.6g}"
-        words[4] = f"{ngspice_value(words[4]) / divide:.6g}"
-        deck = deck.replace(tran[0], " ".join(words))
-    (target / "run.sp").write_text(deck)
-    # the sign-off tool's start-up settings, which ngspice also reads from the run folder
-    (target / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+    for path in decks(target):
+        for table in path.parent.glob("*.txt"):
+            table.unlink()
+        deck = path.read_text().replace(str(folder) + "/", str(target) + "/")
+        tran = [line for line in deck.splitlines() if line.startswith(".tran")]
+        if len(tran) != 1:
+            raise measure.MeasureError(f"{path} holds {len(tran)} .tran lines, not one")
+        if divide:
+            words = tran[0].split()
+            if len(words) < 5:
+                raise measure.MeasureError(f"the .tran line of {path} sets no largest step")
+            words[1] = f"{ngspice_value(words[1]) / divide:.6g}"
+            words[4] = f"{ngspice_value(words[4]) / divide:.6g}"
+            deck = deck.replace(tran[0], " ".join(words))
+        path.write_text(deck)
+        # the sign-off tool's start-up settings, which ngspice also reads from the run folder
+        (path.parent / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
     return target
 
 
@@ -78,7 +97,8 @@ def study(bench, folder, name):
     target = folder if changes is None and divide is None else variant(folder, name, changes, divide)
     seconds = ""
     if target != folder:
-        seconds = f", {ngspice.run(target, (target / 'run.sp').read_text(), timeout=14400):.0f} CPU-seconds"
+        runs = {path.parent: path.read_text() for path in decks(target)}
+        seconds = f", {ngspice.run_all(runs, timeout=14400):.0f} CPU-seconds"
     found = BENCHES[bench](target, folder)
     shown = ", ".join(f"{key} {value:.6g}" for key, value in found.items())
     return f"{folder.name} | {name}{seconds} | {shown}"
@@ -88,9 +108,11 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("folders", type=Path, nargs="+", help="run folders that signoff sim left")
-    parser.add_argument("--jobs", type=int, default=1, help="ngspice runs side by side")
+    parser.add_argument("--jobs", type=int, default=1, help="studies side by side")
+    parser.add_argument("--setting", action="append", choices=sorted(VARIANTS),
+                        help="settings to run, the configuration's among them (default: all)")
     options = parser.parse_args(argv)
-    tasks = [(folder.resolve(), name) for folder in options.folders for name in VARIANTS]
+    tasks = [(folder.resolve(), name) for folder in options.folders for name in options.setting or VARIANTS]
     with concurrent.futures.ThreadPoolExecutor(max_workers=options.jobs) as pool:
         lines = list(pool.map(lambda task: study(options.bench, *task), tasks))
     print("\n".join(lines))

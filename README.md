@@ -109,7 +109,8 @@ then the CPU time of every bench run, their sum and their span. `make layout` dr
 `make extract` extracts it and merges its parallel fingers; `make tables` refills the C_aux table and the C_reset
 decoder from whole-converter simulations at tt on that netlist; `make crossings` runs the block benches at the
 crossed corners outside CI; `make convergence` reruns the first-conversion and idle benches under tighter
-simulator settings and records runs/convergence/results.md; `make flow` runs the place-and-route flow of the
+simulator settings and records runs/convergence/results.md; `make convergence-power` does the same for the
+power bench with device bypass off (runs/convergence/power.md); `make flow` runs the place-and-route flow of the
 logic alone and writes its GDS and abstract LEF to `build/flow/views/`; and `make datasheet` redraws the
 datasheet's curves and its electrical characteristics table from the run folders of the last `make signoff`.
 
